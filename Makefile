@@ -1,0 +1,70 @@
+# ------------------------------------------------------------------
+# Makefile  PIATEM build, tests and sign-off
+# ------------------------------------------------------------------
+
+SHELL    := /bin/bash
+CONFIG   := signoff/piatem.toml
+BUILD    := build
+RTL      := rtl/piatem_ctrl.sv rtl/piatem_dsp.sv rtl/piatem_logic.sv
+VVP      := $(BUILD)/logic/piatem_logic.vvp
+CORNERS  := tt ss_cold ff_hot
+APT      := tcl tcllib make git
+
+.PHONY: all setup netlists logic lint test convert sensor wake powerdown char-vcro signoff pending clean
+
+all: logic lint
+
+# ------------------------------------------------------------------
+# Tools
+# ------------------------------------------------------------------
+setup:
+	@missing=""; \
+	for package in $(APT); do dpkg -s $$package >/dev/null 2>&1 || missing="$$missing $$package"; done; \
+	if [ -n "$$missing" ]; then apt-get update -qq && apt-get install -y -qq $$missing; fi
+	@for tool in tclsh ngspice iverilog vvp yosys signoff; do \
+	  command -v $$tool >/dev/null || { echo "setup: $$tool is not on PATH"; exit 1; }; \
+	done
+	@test -d "$$PDK_ROOT/sky130A" || { echo "setup: no sky130A under PDK_ROOT"; exit 1; }
+
+# ------------------------------------------------------------------
+# Generated netlists
+# ------------------------------------------------------------------
+netlists:
+	tclsh scripts/netlists.tcl
+
+# ------------------------------------------------------------------
+# Logic
+# ------------------------------------------------------------------
+logic: $(VVP)
+
+$(VVP): $(RTL)
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ -s piatem_logic $(RTL)
+
+lint: $(RTL)
+	@mkdir -p $(BUILD)/logic
+	yosys -q -l $(BUILD)/logic/lint.log -p "read_slang $(RTL); hierarchy -check -top piatem_logic; proc; check -assert"
+
+# ------------------------------------------------------------------
+# Tests and benches
+# ------------------------------------------------------------------
+test: logic
+	tclsh tests/run.tcl
+
+convert: logic
+	signoff sim $(CONFIG) converter --corner tt
+
+sensor wake powerdown:
+	signoff sim $(CONFIG) $@ --corner $(or $(CORNER),tt)
+
+char-vcro:
+	@for corner in $(CORNERS); do signoff sim $(CONFIG) charvcro --corner $$corner || exit 1; done
+
+signoff: all
+	signoff run $(CONFIG)
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf $(BUILD)

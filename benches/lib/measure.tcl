@@ -1,0 +1,311 @@
+# ------------------------------------------------------------------
+# measure.tcl  waveform and reading arithmetic for the benches
+# ------------------------------------------------------------------
+
+namespace eval measure {
+    namespace export *
+
+    # 0.5 C of VBE at the kit's -1.64 mV/C slope between the trim points
+    variable vbe_slope   1.64e-3
+    variable scale       6144.0
+    variable mid_code    2048.0
+}
+
+# ------------------------------------------------------------------
+# Parsing
+# ------------------------------------------------------------------
+
+# Every "name = number" line of an ngspice log, as a dict.
+proc measure::log_values {text} {
+    set values [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S+)} $line -> name value]} {
+            if {[string is double -strict $value]} {
+                dict set values [string tolower $name] $value
+            }
+        }
+    }
+    return $values
+}
+
+# The named values out of a log; a missing or non-numeric one is an error.
+proc measure::require {text names} {
+    set values [log_values $text]
+    if {[regexp -nocase -line {^.*(failed!|error: measure).*$} $text line]} {
+        foreach name $names {
+            if {[regexp -nocase "\\m$name\\M" $line]} {
+                error "measure $name failed: [string trim $line]"
+            }
+        }
+    }
+    set found {}
+    foreach name $names {
+        set key [string tolower $name]
+        if {![dict exists $values $key]} {
+            error "no value for $name in the simulator log"
+        }
+        lappend found [dict get $values $key]
+    }
+    return $found
+}
+
+# Columns of an ngspice wrdata file: time value [time value ...].
+# Returns a list of two lists, times and values of the given column pair.
+proc measure::read_wrdata {path {pair 0}} {
+    if {![file exists $path]} {
+        error "no waveform file $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+
+    set times {}
+    set values {}
+    set column [expr {2 * $pair}]
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq ""} continue
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] < $column + 2} {
+            error "short line in $path: $line"
+        }
+        set time [lindex $words $column]
+        set value [lindex $words [expr {$column + 1}]]
+        if {![string is double -strict $time] || ![string is double -strict $value]} {
+            error "unparsed line in $path: $line"
+        }
+        lappend times $time
+        lappend values $value
+    }
+    if {[llength $times] < 2} {
+        error "waveform $path holds fewer than two points"
+    }
+    return [list $times $values]
+}
+
+# ------------------------------------------------------------------
+# Waveforms
+# ------------------------------------------------------------------
+
+# Linearly interpolated times where values pass level in the given
+# direction (rise or fall).
+proc measure::crossings {times values level {edge rise}} {
+    if {$edge ni {rise fall}} {
+        error "edge must be rise or fall, not $edge"
+    }
+    if {[llength $times] != [llength $values]} {
+        error "times and values differ in length"
+    }
+    set found {}
+    set previous_time [lindex $times 0]
+    set previous [expr {[lindex $values 0] - $level}]
+    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
+        set now [expr {$value - $level}]
+        set upward [expr {$previous < 0 && $now >= 0}]
+        set downward [expr {$previous > 0 && $now <= 0}]
+        if {($edge eq "rise" && $upward) || ($edge eq "fall" && $downward)} {
+            set share [expr {$previous / ($previous - $now)}]
+            lappend found [expr {$previous_time + $share * ($time - $previous_time)}]
+        }
+        set previous_time $time
+        set previous $now
+    }
+    return $found
+}
+
+# Mean frequency over whole periods between the first and last crossing
+# inside [start, stop].
+proc measure::frequency {crossings start stop} {
+    set inside {}
+    foreach time $crossings {
+        if {$time >= $start && $time <= $stop} {
+            lappend inside $time
+        }
+    }
+    if {[llength $inside] < 3} {
+        error "fewer than three crossings between $start and $stop"
+    }
+    set periods [expr {[llength $inside] - 1}]
+    return [expr {$periods / ([lindex $inside end] - [lindex $inside 0])}]
+}
+
+# Frequency of each period, as a list of {time frequency} at each period's end.
+proc measure::period_frequencies {crossings} {
+    set result {}
+    foreach earlier [lrange $crossings 0 end-1] later [lrange $crossings 1 end] {
+        lappend result [list $later [expr {1.0 / ($later - $earlier)}]]
+    }
+    return $result
+}
+
+# Time after start at which a signal last lay outside final +/- tolerance.
+# Returns 0 when it never left the band after start.
+proc measure::settle_time {times values final tolerance start} {
+    if {$tolerance <= 0} {
+        error "tolerance must be positive"
+    }
+    set last $start
+    foreach time $times value $values {
+        if {$time < $start} continue
+        if {abs($value - $final) > $tolerance} {
+            set last $time
+        }
+    }
+    if {$last >= [lindex $times end]} {
+        error "signal never settled within $tolerance of $final"
+    }
+    return [expr {$last - $start}]
+}
+
+# Settling of a ring: time after start of the last period whose
+# frequency lay outside final +/- the relative tolerance. final is
+# the mean of the last periods.
+proc measure::ring_settle_time {crossings start relative {tail 8}} {
+    set pairs [period_frequencies $crossings]
+    if {[llength $pairs] < $tail + 2} {
+        error "ring ran fewer than [expr {$tail + 2}] periods"
+    }
+    set sum 0.0
+    foreach pair [lrange $pairs end-[expr {$tail - 1}] end] {
+        set sum [expr {$sum + [lindex $pair 1]}]
+    }
+    set final [expr {$sum / $tail}]
+    set times {}
+    set values {}
+    foreach pair $pairs {
+        lappend times [lindex $pair 0]
+        lappend values [lindex $pair 1]
+    }
+    return [settle_time $times $values $final [expr {$relative * $final}] $start]
+}
+
+# Mean of a waveform over [start, stop] by the trapezoid rule.
+proc measure::average {times values start stop} {
+    if {$stop <= $start} {
+        error "empty window $start to $stop"
+    }
+    if {$start < [lindex $times 0] || $stop > [lindex $times end]} {
+        error "window $start to $stop lies outside the waveform"
+    }
+    set area 0.0
+    foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] \
+            v0 [lrange $values 0 end-1] v1 [lrange $values 1 end] {
+        if {$t1 <= $start || $t0 >= $stop || $t1 == $t0} continue
+        set a [expr {max($t0, $start)}]
+        set b [expr {min($t1, $stop)}]
+        set slope [expr {($v1 - $v0) / ($t1 - $t0)}]
+        set va [expr {$v0 + $slope * ($a - $t0)}]
+        set vb [expr {$v0 + $slope * ($b - $t0)}]
+        set area [expr {$area + 0.5 * ($va + $vb) * ($b - $a)}]
+    }
+    return [expr {$area / ($stop - $start)}]
+}
+
+# ------------------------------------------------------------------
+# Readings and trim
+# ------------------------------------------------------------------
+
+proc measure::reading {frequency_a frequency_b} {
+    if {$frequency_b <= 0} {
+        error "ring B frequency $frequency_b is not positive"
+    }
+    return [expr {($frequency_a - $frequency_b) / $frequency_b}]
+}
+
+# Linear trim through the readings at 27 and 85 C. readings is a dict
+# temperature -> reading. Returns {slope intercept} of degrees = slope * r + intercept.
+proc measure::trim_line {readings} {
+    foreach point {27 85} {
+        if {![dict exists $readings $point]} {
+            error "no reading at $point C for the trim"
+        }
+    }
+    set r27 [dict get $readings 27]
+    set r85 [dict get $readings 85]
+    if {$r27 == $r85} {
+        error "readings at 27 and 85 C are equal, so no trim exists"
+    }
+    set slope [expr {(85.0 - 27.0) / ($r85 - $r27)}]
+    return [list $slope [expr {27.0 - $slope * $r27}]]
+}
+
+proc measure::degrees {line reading} {
+    lassign $line slope intercept
+    return [expr {$slope * $reading + $intercept}]
+}
+
+# Error after trim at each temperature, as a dict temperature -> error (C).
+proc measure::trim_errors {readings} {
+    set line [trim_line $readings]
+    set errors [dict create]
+    dict for {temperature reading} $readings {
+        dict set errors $temperature [expr {[degrees $line $reading] - $temperature}]
+    }
+    return $errors
+}
+
+# Largest magnitude of a list of signed values.
+proc measure::worst {values} {
+    if {[llength $values] == 0} {
+        error "no values to pick the worst from"
+    }
+    set largest 0.0
+    foreach value $values {
+        if {![string is double -strict $value]} {
+            error "not a number: $value"
+        }
+        set largest [expr {max($largest, abs($value))}]
+    }
+    return $largest
+}
+
+# Spread (max - min) of readings in trimmed degrees.
+proc measure::supply_shift {line readings} {
+    if {[llength $readings] < 2} {
+        error "a supply shift needs at least two readings"
+    }
+    set temperatures {}
+    foreach reading $readings {
+        lappend temperatures [degrees $line $reading]
+    }
+    set sorted [lsort -real $temperatures]
+    return [expr {[lindex $sorted end] - [lindex $sorted 0]}]
+}
+
+# ------------------------------------------------------------------
+# Code
+# ------------------------------------------------------------------
+
+# The code the converter must give for the rings' own frequencies.
+proc measure::ideal_code {frequency_a frequency_b} {
+    variable scale
+    variable mid_code
+    set code [expr {$mid_code - $scale * [reading $frequency_a $frequency_b]}]
+    return [expr {min(4095.0, max(0.0, $code))}]
+}
+
+# CODE from its bit voltages, most significant first, against half the supply.
+proc measure::code_from_bits {voltages supply} {
+    if {[llength $voltages] != 12} {
+        error "CODE needs 12 bits, got [llength $voltages]"
+    }
+    set code 0
+    foreach voltage $voltages {
+        if {![string is double -strict $voltage]} {
+            error "bit voltage is not a number: $voltage"
+        }
+        if {$voltage > 0.7 * $supply} {
+            set bit 1
+        } elseif {$voltage < 0.3 * $supply} {
+            set bit 0
+        } else {
+            error "bit voltage $voltage V is neither low nor high"
+        }
+        set code [expr {2 * $code + $bit}]
+    }
+    return $code
+}
+
+proc measure::code_error {code ideal} {
+    return [expr {abs($code - $ideal)}]
+}

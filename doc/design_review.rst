@@ -1,0 +1,179 @@
+===========================
+PIATEM design review record
+===========================
+
+1. Scope
+========
+
+The plan of the PIATEM core was reviewed twice before and during the first
+circuit, by reading and hand calculation against the specification. Each
+finding below gives the failing case, its severity, the fix taken into the
+design and the test or run that covers it. A cover that does not exist yet is
+marked as such, and its part stands in ``signoff/pending``.
+
+2. First review of the plan
+===========================
+
+The first review found the twelve cases in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 22 6
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - 1
+     - The ratio fA/fB does not cancel drift of K/f. With rings on VDD the
+       intercept of f(V) follows VDD and the thresholds, 8 C or more after
+       trim at -40 C.
+     - blocker
+     - Rings run from ``vrail``, a VDD-independent rail with a replica stack
+       and a VREF-derived drop. K/f is measured before the sensor bench.
+     - ``make char-vcro``, row error_after_trim (sensor bench)
+     - yes
+   * - 2
+     - Supply shift near 9 C against 1.5 C, because the rings swung to VDD.
+     - blocker
+     - Same rail, and a cascoded IPTAT sink of at least 20 Mohm in every
+       bench.
+     - row supply_shift (sensor bench at 1.62, 1.8 and 1.98 V)
+     - yes
+   * - 3
+     - MASH sign inverted, so the filter kept -(1 - z^-2) of the residue.
+     - blocker
+     - Ring A's error bits speed the DCO and ring B's slow it; the filter
+       adds +c(1 - z^-1)Y2.
+     - row conversion_typical; ``tests/test_generated.tcl`` checks the DCO
+       port order; the logic testbench has DCO step cases
+     - yes
+   * - 4
+     - A fixed power-of-two c leaves up to 6.7 LSB near integer phase steps.
+     - blocker
+     - c = 1/gD measured in every conversion from 16 idle and 16 calibration
+       cycles. The first cut uses a fixed c from the gain measured at
+       typical.
+     - rows conversion and conversion_typical
+     - partly; the calibration is not built
+   * - 5
+     - Power-down leakage of 7 to 10 uA from unheaded counters, buffers and
+       the datapath.
+     - blocker
+     - hvt headers on every block, clamps on y, ea and eb through the
+       counters' hold, a clock gate, a gated datapath, an always-on island
+       of at most 16 flip-flops.
+     - row powerdown_current, with each block's current printed
+     - yes for the core; the island is not in the bench yet
+   * - 6
+     - Unequal source resistance at the ring inputs, 2.9 C for 1 uA of common
+       input current.
+     - blocker
+     - Series res_high_po RS in ring A's input.
+     - sensor bench prints i(vin_a) and i(vin_b) at both supplies
+     - yes
+   * - 7
+     - The VBE bow was understated and VDIV sat at 65 C.
+     - major
+     - VBE table of the kit's model, divider ratio 0.585, K/f drift shaped
+       against the bow.
+     - sensor bench prints VBE and VDIV at every temperature
+     - yes
+   * - 8
+     - The code clamped at the cold corner with an 8192 scale.
+     - major
+     - 6144 scale and 4095 for a dead ring or an NB of zero.
+     - logic testbench clamp and range cases; row conversion
+     - yes
+   * - 9
+     - Active power above 450 uW with a datapath clocked throughout.
+     - major
+     - Logic clocked only in the phase that needs it; the row is taken on
+       transistors and the logic's power from the flow is stated beside it.
+     - row active_power; the flow's power report
+     - transistors yes, flow not built
+   * - 10
+     - The EN protocol contradicted itself (one-cycle pulse, stopped clock,
+       no synchroniser).
+     - major
+     - EN is a level held until DONE, synchronised by two flip-flops, aen
+       falls asynchronously with EN.
+     - logic testbench abort, pulse, reset and stopped-clock cases
+     - yes in the project's testbench; the logic bench row is not built
+   * - 11
+     - Rings A and B may lock at the crossover through coupling of
+       interleaved phase wires.
+     - major
+     - Grounded shields and separate routing in the drawn core, and
+       ``make crossover`` on the extracted pair.
+     - ``make crossover``
+     - no; the layout is not drawn
+   * - 12
+     - CI time of about 50 minutes.
+     - minor
+     - minutes = 45 on the converter bench, its run time printed, the circuit
+       fault aimed at the one-run powerdown row.
+     - converter bench prints its run time
+     - yes
+
+3. Second review of the plan
+============================
+
+The second review worked five more cases through the plan. All five held
+for the plan as it was written, and the fixes below were taken in before the
+first circuit was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 22 6
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - 13
+     - The datapath loses its rail and clock when aen falls at the end of the
+       window, before the 16 divider cycles, so DONE never comes.
+     - blocker
+     - piatem_ctrl drives a separate datapath enable ``den`` and clocks the
+       datapath ahead of the analog clock gate. den stays high until CODE is
+       stored.
+     - logic testbench (den falls with DONE, EN to DONE); converter bench
+       reaches DONE
+     - yes; a power-loss model in the logic bench is not built
+   * - 14
+     - With code = 2048 + 6144 D/NB the code falls with temperature, so the
+       fail-safe 4095 reads as extreme cold.
+     - blocker
+     - code = 2048 - 6144 D/NB, so a lower VBE gives a higher code.
+     - logic testbench (A slower than B gives a code above 2048; dead ring
+       gives 4095); ideal code in ``benches/lib/measure.tcl`` and its tests
+     - yes
+   * - 15
+     - The gated datapath wakes in a random state with no reset, and its
+       code and done float into the island.
+     - blocker
+     - piatem_ctrl holds the datapath in reset until den is up and gates its
+       code and done with den.
+     - logic testbench reset cases
+     - yes; unknown-state injection at power-down is not built
+   * - 16
+     - The accuracy rows ran without the DCO's load on the rings' rail.
+     - major
+     - The DCO has its own instance of ``vrail``, so the rings' VR never
+       carries its load, and the sensor bench simulates the whole core with
+       the DCO driven by the clocked counters' error bits.
+     - sensor bench
+     - yes
+   * - 17
+     - Both supply-current rows leave out the datapath.
+     - major
+     - The flow's logic power is to be added to the active power, and the
+       datapath's header, loaded by its cells' leakage, to the power-down
+       bench.
+     - not built
+     - no

@@ -1,0 +1,40 @@
+# ------------------------------------------------------------------
+# test_generated.tcl  committed netlists equal their generator's output
+# ------------------------------------------------------------------
+
+source [file join $root scripts netlists.tcl]
+
+proc file_text {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+check core_top_is_current {
+    if {[file_text [file join $root cells piatem_core.spice]] ne [core::subckt]} {
+        error "cells/piatem_core.spice differs from scripts/netlists.tcl; run make netlists"
+    }
+}
+
+check powerdown_deck_is_current {
+    if {[file_text [file join $root benches powerdown.sp]] ne [powerdown_deck]} {
+        error "benches/powerdown.sp differs from scripts/netlists.tcl; run make netlists"
+    }
+}
+
+check core_has_45_counters {
+    set count [regexp -all -line {^xc\S+ .* errcnt$} [core::subckt]]
+    equal $count 45
+}
+
+check ring_a_bits_reach_dco_speed_inputs {
+    # ring A's error bits ea0..ea14 come before ring B's on the DCO
+    set text [core::subckt]
+    if {![regexp {xdco +vrd vdd vss aen cal\n\+ ea0 [^\n]*\n\+ eb0 } $text]} {
+        error "the DCO does not take ea before eb"
+    }
+    if {![regexp -line {^xca0 +vcnt vss clk clkb hold_r pa0 +ya0 +ea0 +errcnt$} $text]} {
+        error "ring A's first counter does not drive ea0"
+    }
+}

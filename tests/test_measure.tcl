@@ -1,0 +1,252 @@
+# ------------------------------------------------------------------
+# test_measure.tcl  known answers for the bench arithmetic
+# ------------------------------------------------------------------
+
+source [file join $root benches lib measure.tcl]
+
+# A sine of known frequency, sampled finely
+proc sine_wave {frequency stop step {offset 0.9} {amplitude 0.9}} {
+    set times {}
+    set values {}
+    set pi [expr {acos(-1)}]
+    for {set n 0} {$n * $step <= $stop} {incr n} {
+        set time [expr {$n * $step}]
+        lappend times $time
+        lappend values [expr {$offset + $amplitude * sin(2 * $pi * $frequency * $time)}]
+    }
+    return [list $times $values]
+}
+
+# ------------------------------------------------------------------
+# Crossings and frequency
+# ------------------------------------------------------------------
+
+check crossing_rise_interpolated {
+    set times  {0 1 2 3}
+    set values {0 1 0 1}
+    equal [measure::crossings $times $values 0.5 rise] {0.5 2.5}
+}
+
+check crossing_fall_is_not_rise {
+    set times  {0 1 2 3}
+    set values {0 1 0 1}
+    equal [measure::crossings $times $values 0.5 fall] {1.5}
+}
+
+check crossing_bad_edge_fails {
+    fails {measure::crossings {0 1} {0 1} 0.5 up} *edge*
+}
+
+check frequency_of_4mhz_sine {
+    lassign [sine_wave 4.0e6 3.0e-6 2.0e-10] times values
+    set edges [measure::crossings $times $values 0.9 rise]
+    near [measure::frequency $edges 0.5e-6 2.9e-6] 4.0e6 40.0
+}
+
+check frequency_not_doubled_by_both_edges {
+    lassign [sine_wave 4.0e6 3.0e-6 2.0e-10] times values
+    set edges [measure::crossings $times $values 0.9 rise]
+    set value [measure::frequency $edges 0 3.0e-6]
+    if {$value > 5.0e6} { error "frequency $value counts both edges" }
+}
+
+check frequency_needs_three_crossings {
+    fails {measure::frequency {1e-6 2e-6} 0 3e-6} *fewer*
+}
+
+# ------------------------------------------------------------------
+# Settling
+# ------------------------------------------------------------------
+
+check settle_of_exponential {
+    # 0.7 V final, 100 ns time constant, 1 mV band: -ln(1e-3/0.7) tau
+    set times {}
+    set values {}
+    for {set n 0} {$n <= 4000} {incr n} {
+        set time [expr {$n * 1e-9}]
+        lappend times $time
+        lappend values [expr {0.7 * (1 - exp(-$time / 100e-9))}]
+    }
+    set want [expr {-log(1e-3 / 0.7) * 100e-9}]
+    near [measure::settle_time $times $values 0.7 1e-3 0] $want 1.5e-9
+}
+
+check settle_counts_from_start {
+    set times  {0 1 2 3 4 5}
+    set values {0 0 0 1 1 1}
+    equal [measure::settle_time $times $values 1 0.1 1] 1
+}
+
+check settle_never_fails {
+    fails {measure::settle_time {0 1 2} {0 0 0} 1 0.1 0} *never*
+}
+
+check settle_negative_tolerance_fails {
+    fails {measure::settle_time {0 1 2} {0 0 0} 0 -0.1 0} *tolerance*
+}
+
+check ring_settle_of_chirp {
+    # periods shrink from 300 ns to 250 ns, the ninth period, 255 ns, is the last one off by more than 0.1%
+    set edges {0}
+    set time 0.0
+    for {set n 1} {$n <= 40} {incr n} {
+        set period [expr {$n < 10 ? 300e-9 - 5e-9 * $n : 250e-9}]
+        set time [expr {$time + $period}]
+        lappend edges $time
+    }
+    near [measure::ring_settle_time $edges 0 1e-3] [lindex $edges 9] 1e-12
+}
+
+# ------------------------------------------------------------------
+# Averages
+# ------------------------------------------------------------------
+
+check average_of_ramp {
+    near [measure::average {0 1 2} {0 1 2} 0 2] 1.0 1e-12
+}
+
+check average_partial_window {
+    near [measure::average {0 2} {0 2} 0.5 1.5] 1.0 1e-12
+}
+
+check average_outside_fails {
+    fails {measure::average {0 1} {0 1} 0 2} *outside*
+}
+
+# ------------------------------------------------------------------
+# Reading, trim and supply shift
+# ------------------------------------------------------------------
+
+check reading_sign {
+    near [measure::reading 4.2e6 4.0e6] 0.05 1e-12
+    near [measure::reading 4.0e6 4.2e6] [expr {-0.2 / 4.2}] 1e-12
+}
+
+check reading_dead_ring_b_fails {
+    fails {measure::reading 4e6 0} {*not positive*}
+}
+
+check trim_of_straight_line_is_exact {
+    # r = 0.002 per C falling: every point on the line trims to zero error
+    set readings [dict create]
+    foreach temperature {-40 0 27 85 125} {
+        dict set readings $temperature [expr {0.1 - 0.002 * $temperature}]
+    }
+    near [measure::worst [dict values [measure::trim_errors $readings]]] 0 1e-9
+}
+
+check trim_error_of_bow {
+    # a bow of +3 C at -40 C on a line of 0.002 per C
+    set readings [dict create]
+    foreach temperature {-40 0 27 85 125} {
+        dict set readings $temperature [expr {-0.002 * $temperature}]
+    }
+    dict set readings -40 [expr {-0.002 * (-40 + 3.0)}]
+    set errors [measure::trim_errors $readings]
+    near [dict get $errors -40] 3.0 1e-9
+    near [measure::worst [dict values $errors]] 3.0 1e-9
+}
+
+check trim_without_85_fails {
+    fails {measure::trim_errors {27 0.1 125 0.0}} *85*
+}
+
+check trim_equal_points_fails {
+    fails {measure::trim_errors {27 0.1 85 0.1}} *equal*
+}
+
+check worst_picks_magnitude_both_orders {
+    equal [measure::worst {-3.5 1.0}] 3.5
+    equal [measure::worst {1.0 -3.5}] 3.5
+    equal [measure::worst {0.5 2.0}] 2.0
+    equal [measure::worst {2.0 0.5}] 2.0
+}
+
+check worst_garbled_fails {
+    fails {measure::worst {1.0 abc}} {*not a number*}
+    fails {measure::worst {}} {*no values*}
+}
+
+check supply_shift_spread {
+    # 58 C over a reading change of 0.1, readings 0.001 apart: 0.58 C
+    set line [measure::trim_line {27 0.1 85 0.0}]
+    near [measure::supply_shift $line {0.1 0.101}] 0.58 1e-9
+    near [measure::supply_shift $line {0.101 0.1 0.1005}] 0.58 1e-9
+}
+
+check supply_shift_needs_two {
+    fails {measure::supply_shift {1 0} {0.1}} *two*
+}
+
+# ------------------------------------------------------------------
+# Code
+# ------------------------------------------------------------------
+
+check ideal_code_rises_when_ring_a_slows {
+    near [measure::ideal_code 4.0e6 4.0e6] 2048 1e-9
+    near [measure::ideal_code 3.9e6 4.0e6] [expr {2048 + 6144 * 0.025}] 1e-6
+    near [measure::ideal_code 4.1e6 4.0e6] [expr {2048 - 6144 * 0.025}] 1e-6
+}
+
+check ideal_code_clamps {
+    equal [measure::ideal_code 8.0e6 4.0e6] 0.0
+    equal [measure::ideal_code 1.0e6 4.0e6] 4095.0
+}
+
+check code_from_bits_msb_first {
+    set bits {1.8 0 0 0 0 0 0 0 0 0 0 1.8}
+    equal [measure::code_from_bits $bits 1.8] 2049
+}
+
+check code_from_bits_rejects_middle {
+    set bits {1.8 0 0 0 0 0.9 0 0 0 0 0 1.8}
+    fails {measure::code_from_bits $bits 1.8} *neither*
+}
+
+check code_from_bits_rejects_short {
+    fails {measure::code_from_bits {1.8 0} 1.8} {*12 bits*}
+}
+
+check code_error_both_orders {
+    equal [measure::code_error 2050 2047.5] 2.5
+    equal [measure::code_error 2047.5 2050] 2.5
+}
+
+# ------------------------------------------------------------------
+# Parsing
+# ------------------------------------------------------------------
+
+check log_values_read {
+    set text "fa                  =  4.123000e+06\nnoise line\nvbe = 7.47e-01 at= 1e-06\n"
+    lassign [measure::require $text {fa vbe}] fa vbe
+    near $fa 4.123e6 1
+    near $vbe 0.747 1e-9
+}
+
+check log_value_missing_fails {
+    fails {measure::require "fa = 1\n" {fa fb}} *fb*
+}
+
+check log_value_failed_measure_fails {
+    fails {measure::require "fb = 1\nmeas tran fa when v(a)=1 failed!\n" {fa fb}} *failed*
+}
+
+check log_value_garbled_is_missing {
+    fails {measure::require "fa = 4.1e6x\n" {fa}} *fa*
+}
+
+check wrdata_read {
+    set path [file join $root tests cases wrdata_two_columns.txt]
+    lassign [measure::read_wrdata $path] times values
+    equal [llength $times] 3
+    near [lindex $values 2] 1.8 1e-12
+}
+
+check wrdata_garbled_fails {
+    set path [file join $root tests cases wrdata_garbled.txt]
+    fails {measure::read_wrdata $path} *unparsed*
+}
+
+check wrdata_missing_fails {
+    fails {measure::read_wrdata /nonexistent/wave.txt} {*no waveform*}
+}
