@@ -78,7 +78,7 @@ set edge [expr {$supply / 2}]
 set final [expr {$stop - 20e-9}]
 lappend lines \
     ".save $saves" \
-    ".tran 0.1n $stop" \
+    ".tran 1n $stop" \
     ".control" \
     "run" \
     "meas tran aen_on  when v(aen)=$edge rise=1" \

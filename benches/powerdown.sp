@@ -113,7 +113,7 @@ xloadb  yb0 yb1 yb2 yb3 yb4 yb5 yb6 yb7 yb8 yb9 yb10 yb11 yb12 yb13 yb14 0 input
 xloadd  yd0 yd1 yd2 yd3 yd4 yd5 yd6 yd7 yd8 yd9 yd10 yd11 yd12 yd13 yd14 0 input_load15
 
 .save i(vdd) i(vrefsrc) i(vi_frontend) i(vi_vrail) i(vi_vrail_dco) i(vi_vcro_pair) i(vi_dco) i(vi_clkgen) i(vr_frontend) i(vr_vrail) i(vr_vrail_dco)
-.tran 1n 2u
+.tran 10n 2u
 .control
 run
 let idd = -(i(vdd) + i(vrefsrc)) * 1e6

@@ -56,7 +56,7 @@ proc sensor_deck {path temperature volts} {
 
     lappend lines \
         ".save v(vbe) v(vdiv) v(pa0) v(pb0) i(vma) i(vmb)" \
-        ".tran 0.1n $stop" \
+        ".tran 1n $stop" \
         ".control" \
         "run" \
         "meas tran vbe  avg v(vbe)  from=$start to=$stop" \

@@ -39,7 +39,7 @@ xloadb  yb0 yb1 yb2 yb3 yb4 yb5 yb6 yb7 yb8 yb9 yb10 yb11 yb12 yb13 yb14 0 input
 xloadd  yd0 yd1 yd2 yd3 yd4 yd5 yd6 yd7 yd8 yd9 yd10 yd11 yd12 yd13 yd14 0 input_load15
 
 .save v(aen) v(xcore.vbe) v(xcore.pa0) v(xcore.pb0) v(xcore.pd0)
-.tran 0.1n 3.1u
+.tran 1n 3.1u
 .control
 run
 wrdata enable.txt v(aen)

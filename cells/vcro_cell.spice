@@ -5,9 +5,8 @@
 .subckt vcro_cell vs vdd vss in pin out ph
 
 * ---- ring inverter ---------------------------------------------------------
-* lvt devices at l=4 run well above threshold at vs near 0.85 V, which keeps
-* the frequency and K/f close to flat with temperature; the long channel also
-* sets most of the node capacitance for an f0 near 4 MHz.
+* lvt devices at l=4 run well above threshold at vs near 0.95 V. The long
+* channel also sets most of the node capacitance for an f0 near 4 MHz.
 XMN1  out in   vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4    ad=0.12 as=0.12 pd=1.4  ps=1.4
 XMP1  out in   vs  vs  sky130_fd_pr__pfet_01v8_lvt w=0.84 l=4    ad=0.24 as=0.24 pd=2.2  ps=2.2
 
@@ -16,11 +15,13 @@ XMN2  out pin  vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4    ad=0.12 as=0.12
 XMP2  out pin  vs  vs  sky130_fd_pr__pfet_01v8_lvt w=0.84 l=4    ad=0.24 as=0.24 pd=2.2  ps=2.2
 
 * ---- edge sharpener on vs --------------------------------------------------
-* Both inverters run from vs, so the slow ring edge costs almost no crowbar current.
-XMN3  xb  out  vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.4  ps=1.4
-XMP3  xb  out  vs  vs  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.4  ps=1.4
-XMN7  x   xb   vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.4  ps=1.4
-XMP7  x   xb   vs  vs  sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.2  ps=2.2
+* Both inverters run from vs, so the slow ring edge costs almost no crowbar
+* current. l=1 because at l=0.35 their lvt off-current (about 0.36 uA a cell at
+* ff and 125 C) pulled the steering node down and slowed the ring below 2 MHz.
+XMN3  xb  out  vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1    ad=0.12 as=0.12 pd=1.4  ps=1.4
+XMP3  xb  out  vs  vs  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1    ad=0.12 as=0.12 pd=1.4  ps=1.4
+XMN7  x   xb   vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1    ad=0.12 as=0.12 pd=1.4  ps=1.4
+XMP7  x   xb   vs  vs  sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1    ad=0.24 as=0.24 pd=2.2  ps=2.2
 
 * ---- level shifter to vdd --------------------------------------------------
 * The pull-downs see only vs on the gate, so they are wide lvt devices against

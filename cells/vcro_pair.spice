@@ -13,12 +13,14 @@ XMPH   vdb  aenb vdd  vdd  sky130_fd_pr__pfet_01v8_hvt w=4    l=0.15 ad=1.16 as=
 * ---- steering networks -----------------------------------------------------
 * Ring A's series resistor brings the VBE node (about 1.6 kohm) up to the
 * divider's 14.6 kohm, so equal input currents give equal input shifts.
-* R1 150 kohm and R2 100 kohm put K/f near 0.9 per volt with f0 near 3 MHz.
+* R1 80 kohm and R2 30 kohm hold vs near 0.95 V (f0 near 4 MHz) from a rail of
+* about 1.17 V. The steering node sits above the input, so each ring returns
+* about 3 uA into its input source.
 XRS    vin_a ia  vss  sky130_fd_pr__res_high_po w=1.41 l=53
-XR1A   ia   vsa  vss  sky130_fd_pr__res_high_po w=0.35 l=150
-XR2A   vr   vsa  vss  sky130_fd_pr__res_high_po w=0.35 l=100
-XR1B   vin_b vsb vss  sky130_fd_pr__res_high_po w=0.35 l=150
-XR2B   vr   vsb  vss  sky130_fd_pr__res_high_po w=0.35 l=100
+XR1A   ia   vsa  vss  sky130_fd_pr__res_high_po w=0.35 l=80
+XR2A   vr   vsa  vss  sky130_fd_pr__res_high_po w=0.35 l=30
+XR1B   vin_b vsb vss  sky130_fd_pr__res_high_po w=0.35 l=80
+XR2B   vr   vsb  vss  sky130_fd_pr__res_high_po w=0.35 l=30
 
 * ---- ring A ----------------------------------------------------------------
 XA0   vsa vdb vss na14  na12  na0   pa0   vcro_cell

@@ -59,7 +59,7 @@ proc powerdown_deck {} {
     }
     lappend lines \
         ".save $saves" \
-        ".tran 1n 2u" \
+        ".tran 10n 2u" \
         ".control" \
         "run" \
         "let idd = -(i(vdd) + i(vrefsrc)) * 1e6" \
