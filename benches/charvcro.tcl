@@ -85,8 +85,12 @@ proc write_deck {path header temperature supply vin} {
     puts $channel ".include $header"
     puts $channel ".temp $temperature"
     puts $channel ".param vsup=$supply"
-    foreach cell {vcro_cell vrail vcro_pair} {
-        puts $channel ".include $root/cells/$cell.spice"
+    if {[info exists ::env(SIGNOFF_NETLIST)]} {
+        puts $channel ".include $::env(SIGNOFF_NETLIST)"
+    } else {
+        foreach cell {vcro_cell vrail vcro_pair} {
+            puts $channel ".include $root/cells/$cell.spice"
+        }
     }
     puts $channel ""
     puts $channel "vdd   vdd   0 {vsup}"
@@ -204,7 +208,7 @@ proc main {argv} {
     }
 
     set failures 0
-    set limit 4
+    set limit 2
     if {[info exists ::env(CHARVCRO_JOBS)]} {
         set limit $::env(CHARVCRO_JOBS)
     }

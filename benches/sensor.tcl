@@ -15,10 +15,10 @@ set corner  [spice::setting CORNER tt]
 set supply  [spice::setting VDD 1.8]
 file mkdir $folder
 
-# Frequencies are taken after the wake time and over the length of a
-# conversion window's first half.
+# Frequencies are taken after the wake time, over 1.5 us, which holds
+# at least three whole periods of the slowest ring (ss_cold at 125 C)
 set start 1.6e-6
-set stop  3.6e-6
+set stop  3.1e-6
 
 # ------------------------------------------------------------------
 # Deck
@@ -34,25 +34,21 @@ proc sensor_deck {path temperature volts} {
         ".param vdd=$volts"
     lappend lines {*}[spice::chip_side]
 
-    # enable, holds and calibration from chip-side drivers, as in the window
+    # Each phase is loaded by its counter's input gates rather than the
+    # clocked counter, so that seven runs a corner stay within minutes.
+    # The converter bench runs the whole core with the counters clocked.
     lappend lines \
         "vaens   aens   0 pwl(0 0 20n 0 20.2n {vdd})" \
-        "vlow    lows   0 0" \
-        "xaen    aens   aen    vchip 0 bench_driver" \
-        "xcal    lows   cal    vchip 0 bench_driver" \
-        "xholdr  lows   hold_r vchip 0 bench_driver" \
-        "xholdd  lows   hold_d vchip 0 bench_driver" \
-        "xclkin  clk_pin clk_in vchip 0 bench_driver"
+        "xaen    aens   aen    vchip 0 bench_driver"
 
-    # whole core, with ammeters on the ring inputs
+    # ring signal path, with ammeters on the ring inputs
     lappend lines \
         "vma     vbe  vin_a 0" \
         "vmb     vdiv vin_b 0"
-    lappend lines {*}[core::leaves [core::uniform vdd] [core::uniform vref referenced] 0 {vin_a vin_b}]
+    lappend lines {*}[core::leaves [core::uniform vdd] [core::uniform vref referenced] 0 {vin_a vin_b} 0]
     lappend lines \
-        "xloada  [core::bus ya] 0 input_load15" \
-        "xloadb  [core::bus yb] 0 input_load15" \
-        "xloadd  [core::bus yd] 0 input_load15"
+        "xloada  [core::bus pa] vchip 0 counter_inputs15" \
+        "xloadb  [core::bus pb] vchip 0 counter_inputs15"
 
     lappend lines \
         ".save v(vbe) v(vdiv) v(pa0) v(pb0) i(vma) i(vmb)" \

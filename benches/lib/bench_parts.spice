@@ -50,3 +50,34 @@ c12 y12 vss 5f
 c13 y13 vss 5f
 c14 y14 vss 5f
 .ends input_load15
+
+* ------------------------------------------------------------------
+* Phase inputs of the error counters, their four gates on each phase
+* ------------------------------------------------------------------
+* The same devices as the counter's FF1 input pair and phase inverter.
+.subckt counter_input d vdd vss
+xp1 n1 d vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.16  as=0.16  pd=1.68 ps=1.68
+xn1 n1 d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xp2 n2 d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xn2 n2 d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+c1  n1 vss 2f
+c2  n2 vss 2f
+.ends counter_input
+
+.subckt counter_inputs15 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 vdd vss
+x0  d0   vdd vss counter_input
+x1  d1   vdd vss counter_input
+x2  d2   vdd vss counter_input
+x3  d3   vdd vss counter_input
+x4  d4   vdd vss counter_input
+x5  d5   vdd vss counter_input
+x6  d6   vdd vss counter_input
+x7  d7   vdd vss counter_input
+x8  d8   vdd vss counter_input
+x9  d9   vdd vss counter_input
+x10 d10  vdd vss counter_input
+x11 d11  vdd vss counter_input
+x12 d12  vdd vss counter_input
+x13 d13  vdd vss counter_input
+x14 d14  vdd vss counter_input
+.ends counter_inputs15

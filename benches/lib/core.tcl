@@ -20,39 +20,50 @@ proc core::bus {prefix {count 15}} {
 
 # supply: block -> VDD node, reference: block -> VREF node, ground: VSS
 # node, inputs: the nodes on the rings' inputs, where a bench may put
-# its ammeters between the front end and the rings.
-proc core::leaves {supply reference ground {inputs {vbe vdiv}}} {
+# its ammeters between the front end and the rings. With whole = 0 the
+# leaves are the ring pair's signal path alone: front end, rail, rings.
+proc core::leaves {supply reference ground {inputs {vbe vdiv}} {whole 1}} {
     set vss $ground
     lassign $inputs input_a input_b
     set lines {}
     lappend lines \
         "* front end and rails" \
         "xfe   [dict get $supply frontend] $vss aen iptat [dict get $reference frontend] vbe vdiv frontend" \
-        "xvr   [dict get $supply vrail] $vss aen [dict get $reference vrail] vr vrail" \
-        "* The DCO has a rail of its own, so its load never moves the rings' VR." \
-        "xvrd  [dict get $supply vrail_dco] $vss aen [dict get $reference vrail_dco] vrd vrail" \
+        "xvr   [dict get $supply vrail] $vss aen [dict get $reference vrail] vr vrail"
+    if {$whole} {
+        lappend lines \
+            "* The DCO has a rail of its own, so its load never moves the rings' VR." \
+            "xvrd  [dict get $supply vrail_dco] $vss aen [dict get $reference vrail_dco] vrd vrail"
+    }
+    lappend lines \
         "" \
         "* ring pair" \
         "xvco  vr [dict get $supply vcro_pair] $vss aen $input_a $input_b" \
         "+ [bus pa]" \
         "+ [bus pb]" \
-        "+ vcro_pair" \
+        "+ vcro_pair"
+    if {!$whole} {
+        return $lines
+    }
+    lappend lines \
         "" \
         "* DCO, ring A speeds it and ring B slows it" \
         "xdco  vrd [dict get $supply dco] $vss aen cal" \
         "+ [bus ea]" \
         "+ [bus eb]" \
         "+ [bus pd]" \
-        "+ dco" \
+        "+ dco"
+    lappend lines \
         "" \
         "* clock and the counters' switched rail" \
         "xclk  [dict get $supply clkgen] $vss aen clk_in clk clkb vcnt clkgen"
 
-    foreach {ring hold phase label} {
+    set counters {
         a hold_r pa "ring A counters"
         b hold_r pb "ring B counters"
         d hold_d pd "DCO counters, error outputs unused"
-    } {
+    }
+    foreach {ring hold phase label} $counters {
         lappend lines "" "* $label"
         for {set i 0} {$i < 15} {incr i} {
             lappend lines [format "xc%-4s vcnt %s clk clkb %s %-5s %-5s %-5s errcnt" \
