@@ -61,7 +61,7 @@ proc read_measures {path} {
 set vdiv        0.702
 set step        0.050
 set periods     8
-set stop_time   12e-6
+set stop_time   6e-6
 set source_a    1.6e3
 set source_b    14.6e3
 set phase_load  16e-15

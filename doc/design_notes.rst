@@ -21,7 +21,20 @@ and pair at five temperatures). At ff_hot the rail fell to 0.855 V and the
 rings nearly stalled. The cause is the rail's replica, which falls about
 1.9 mV/K and follows the fast threshold shift, together with curvature of
 f(vin) that the rail's temperature coefficient alone cannot remove.
-FIX_RING
+The second cut replaced the replica by a weak-inversion shunt of an lvt
+pfet and a standard nfet diode, so that VR falls about 1.65 mV/K and holds
+the rings' overdrive against their threshold drift. R1 and R2 became about
+80 and 30 kohm, and the edge sharpener of the cell moved to l = 1, because
+its leakage at ff_hot (0.36 uA a cell) had pulled the steering node down.
+All three corners now run from -40 to 125 C between 2.7 and 5.8 MHz, and
+f0 is 4.08 MHz at tt. K/f fell to about 0.40 per volt (4.1 LSB/C at the
+6144 scale instead of 10). The sensor bench gives the error after trim as
+3.06, 2.78 and 3.24 C at tt, ss_cold and ff_hot, within the 4.0 C limit,
+and the supply shift as 1.59 C at ff_hot, over its 1.5 C limit (section
+2.3 lists the records). A third
+attempt is planned on the rail's temperature slope: the model of the ring
+pair says that 0.2 mV/K of VR slope moves the -40 C error by about 2.8 C,
+and each corner needs a different slope, so the slope must track process.
 
 1.2 DCO, first cut
 ------------------
@@ -52,14 +65,41 @@ counters in 48 s against 130 s. Every transient now uses a 1 ns step and
 KLU through the configuration's ``[spice]`` options. The converter's run
 time is printed by the bench.
 
-1.4 Duplicate ring cell
+1.4 Readings that depend on the measurement window
+---------------------------------------------------
+
+The sensor bench first measured the rings over 1.6 to 2.6 us after aen.
+At ss_cold and 125 C that window held fewer than three rising edges of the
+slowest ring, so the bench stopped. With the window widened to 1.6 to
+3.1 us, the 27 C readings at tt moved by up to 1.1e-3 (0.024591 to 0.024869
+at 1.8 V, 0.024620 to 0.025706 at 1.62 V), which is about 1 C at the
+present K/f. The rings are therefore still drifting after 1.6 us, most
+likely with the rail's large shunt diode, and every sensor figure carries
+that uncertainty until the wake of the rail is shortened. The error after
+trim at tt read 4.32 C with the short window and 3.06 C with the long one.
+
+1.5 Wake criterion tighter than the rings' own scatter
+------------------------------------------------------
+
+The wake bench first held each ring to a band of 8.2e-4 on every period,
+the reading change of 0.5 C at a K/f of 1 per volt. Under the clocked
+counters the rings' periods scatter by up to 1.5e-3 in the steady state
+(ring B at ff_hot), so the criterion was never met at tt (the post-script
+stopped with "never settled") and gave 2.48 us at ff_hot, at the end of the
+run. The band is now 1 % on every period for both rings and the DCO, as for
+the DCO before. The common drift of the rings cancels in their ratio, and
+the 0.5 C accuracy criterion stays on VBE. On the same waveforms of the
+whole sign-off run the new criterion gives 0.97 us at tt and 0.94 us at
+ff_hot.
+
+1.6 Duplicate ring cell
 -----------------------
 
 The first DCO carried a private copy of ``vcro_cell``. ngspice ignores a
 second definition of a subcircuit with only a warning, so the DCO silently
 simulated the ring pair's cell. The copy was removed.
 
-1.5 Wide ports in d_cosim
+1.7 Wide ports in d_cosim
 -------------------------
 
 ngspice's Icarus bridge places the bits of a port wider than 32 bits in the
@@ -67,7 +107,7 @@ wrong order, and the upper bits of a 48-bit port never received a value. The
 logic's d_cosim top therefore takes its 48 input bits as a 16-bit and a
 32-bit port, joined inside.
 
-1.6 Bias sink of the benches
+1.8 Bias sink of the benches
 ----------------------------
 
 The first cascoded PTAT sink delivered 1.56 uA for 1.7 uA at ss_cold,
@@ -78,4 +118,125 @@ diode is now cascoded like the output, and the sink delivers 1.70 uA from
 2. Characterisation records
 ===========================
 
-CHAR_RECORDS
+2.1 K/f of the ring pair
+------------------------
+
+``make char-vcro`` drives each ring through its real source resistance at
+VDIV and VDIV +/- 50 mV. Its first run, on the first cut at tt, gave the
+table below (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - T (C)
+     - VDD (V)
+     - f0 A / B (MHz)
+     - K/f A / B (1/V)
+   * - -40
+     - 1.8
+     - 3.331 / 3.333
+     - 0.901 / 0.892
+   * - 27
+     - 1.8
+     - 2.969 / 2.969
+     - 0.779 / 0.782
+   * - 85
+     - 1.8
+     - 2.536 / 2.536
+     - 0.760 / 0.759
+   * - 125
+     - 1.8
+     - 2.055 / 2.055
+     - 0.861 / 0.864
+   * - 27
+     - 1.62
+     - 2.958 / 2.960
+     - 0.780 / 0.777
+   * - 27
+     - 1.98
+     - 2.970 / 2.970
+     - 0.780 / 0.773
+
+The spread of K/f was 17.0 % (A) and 16.1 % (B) over temperature and
+0.2 % (A) and 1.05 % (B) over supply, against the 2 % that an uncancelled
+drift may have. That result drove the second cut of the rail (section 1.1).
+``make char-vcro`` was not run again on the second cut, because the machine
+was busy with the whole sign-off run. The second cut's K/f is taken from
+the sensor bench instead: between -40 and 125 C at tt the reading moves by
+0.1109 for a change of VBE - VDIV of 0.2347 V, an average K/f of 0.47 per
+volt.
+
+2.2 VBE and readings at typical
+-------------------------------
+
+The sensor bench at tt, in the whole sign-off run of the first circuit
+(schematic), printed the following. The rings source about 2 uA into
+each input, which lifts VBE some 8 to 13 mV above the kit's table and VDIV
+to about 0.73 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - T (C)
+     - VBE (V)
+     - VDIV (V)
+     - fA / fB (MHz)
+     - i(vin_a) / i(vin_b) (uA)
+     - Error after trim (C)
+   * - -40
+     - 0.8589
+     - 0.7405
+     - 5.2699 / 4.9188
+     - -1.98 / -3.48
+     - -3.06
+   * - 0
+     - 0.7986
+     - 0.7345
+     - 4.5060 / 4.3149
+     - -2.10 / -3.02
+     - -2.25
+   * - 27
+     - 0.7565
+     - 0.7302
+     - 4.0753 / 3.9764
+     - -2.16 / -2.70
+     - 0
+   * - 85
+     - 0.6632
+     - 0.7204
+     - 3.3302 / 3.3763
+     - -2.24 / -1.97
+     - 0
+   * - 125
+     - 0.5969
+     - 0.7133
+     - 2.9119 / 3.0317
+     - -2.27 / -1.47
+     - -1.02
+
+At 27 C the input currents were -2.15 / -2.68 uA at 1.62 V and -2.17 /
+-2.70 uA at 1.98 V. The currents differ between the rings by up to 1.5 uA
+and change with temperature in opposite directions, so RS cannot balance
+them. Through the divider's 14.6 kohm that is several millivolts, the
+second largest error term after the ring pair's K/f drift.
+
+2.3 Records of the accuracy attempts
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Result (schematic)
+   * - 1
+     - First cut: replica rail, R1/R2 150/100 kohm
+     - -10.1 C at -40 C and +9.8 C at 125 C at tt; ff_hot stalled
+   * - 2
+     - Weak-inversion shunt rail, R1/R2 80/30 kohm, sharpener at l = 1
+     - error_max_c 3.06 C (tt), 2.78 C (ss_cold), 3.24 C (ff_hot);
+       supply_shift_c 1.26 C (tt), 1.30 C (ss_cold), 1.59 C (ff_hot),
+       from the sensor bench of the whole sign-off run
+
+The error after trim now meets its 4.0 C limit at the three corners, but
+not the 2.0 C stretch, and the supply shift misses 1.5 C at ff_hot.

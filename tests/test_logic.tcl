@@ -22,8 +22,12 @@ check compile_and_run {
     }
 }
 
+# The testbench prints the verdict, the case name in 34 columns, then
+# its detail.
 foreach line [split $logic_output \n] {
-    if {[regexp {^(PASS|FAIL) +(\S+)\s*(.*)$} $line -> verdict name detail]} {
-        check $name [list if {$verdict eq "FAIL"} [list error $detail]]
+    if {[regexp {^(PASS|FAIL) (.{34}) ?(.*)$} $line -> verdict name detail]} {
+        set name [string map {" " _} [string trim $name]]
+        set failed [expr {$verdict eq "FAIL"}]
+        check $name [list if $failed [list error $detail]]
     }
 }

@@ -1,0 +1,96 @@
+=========================================
+PIATEM die-temperature sensor, datasheet
+=========================================
+
+1. Description
+==============
+
+PIATEM measures the die temperature of a power-management chip on SKY130
+with 1.8 V devices and a pnp_05v5, from 1.62 to 1.98 V. The VBE of the pnp,
+biased by the chip's PTAT current through a 1:8 cascoded mirror, drives
+ring A of a matched pair of 15-stage voltage-controlled ring oscillators.
+Ring B is driven by the chip's 1.2 V reference divided to about the VBE at
+55 C. Both rings run from one local rail, VR, which is made from VREF
+without an amplifier, so that the supply does not move their gain.
+
+An opamp-less 1-1 MASH VCO ADC quantizes the rings. Each of the 30 ring
+phases is sampled at 32 MHz by an error-generating 1-bit reset counter,
+whose count bit forms the first-stage output and whose error bit switches a
+unit current of a DCO. Ring A's error bits speed the DCO and ring B's slow
+it, so the DCO's own count carries the first stage's phase error, and the
+filter (YA1 - YB1) + c(1 - z^-1)Y2 leaves second-order shaping. A sinc2
+window of 128 cycles gives D, and the code is
+
+   CODE = 2048 - 6144 D / NB,
+
+clamped to 0 and 4095, where NB is ring B's windowed count. The code
+rises with temperature. A ring whose mean count leaves 2 to 6 counts a
+cycle, or an NB of zero, gives 4095, which reads as the hottest code.
+
+2. Pins
+=======
+
+The IP has the following pins.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V
+   * - CLK
+     - input
+     - 32 MHz, 0.2 ns edges
+   * - RST_N
+     - input
+     - asynchronous reset of the logic, active low
+   * - EN
+     - input
+     - conversion request, a level held until DONE
+   * - IPTAT
+     - input
+     - PTAT bias sunk by the chip, 2.0 uA at 300.15 K
+   * - VREF
+     - input
+     - 1.2 V reference, 500 ohm source
+   * - CODE[11:0]
+     - output
+     - last code, held until the next DONE
+   * - DONE
+     - output
+     - high from the end of a conversion until EN falls
+
+3. Operation
+============
+
+A rising EN opens the clock gate and, two cycles later, asserts aen, which
+powers the analog core through its hvt headers. The logic waits 48 cycles
+for the front end and rings to settle. In the last 32 cycles of the wait the
+ring counters are held and the DCO is counted 16 cycles idle and 16 cycles
+with four calibration units on. The counters are then released, two cycles
+are discarded and 128 are accumulated. aen falls as the window closes, and
+the datapath, which has its own enable and is clocked ahead of the analog
+clock gate, divides in 16 cycles. CODE and DONE are set about 200 cycles
+(6.3 us) after EN rises. EN falling before DONE aborts the conversion and
+switches the core off at once.
+
+4. Performance
+==============
+
+The figures below are from schematic simulations of the transistor core in
+ngspice; no layout has been drawn. Each names its bench, and the limits are
+the specification's. A run that did not finish is reported as such.
+
+PERFORMANCE_TABLE
+
+5. Status
+=========
+
+The core, the counters, the DCO and the logic exist in their first cut.
+The real-number model, the noise bench, the logic's own bench and reset
+test, the OpenROAD flow, the drawn ring pair and the per-conversion DCO gain
+calibration are not built. Every open row stands in ``signoff/pending``
+with its reason.
