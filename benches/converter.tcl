@@ -76,8 +76,11 @@ foreach block $core::referenced {
 }
 set edge [expr {$supply / 2}]
 set final [expr {$stop - 20e-9}]
+# ngspice cuts trtol to 1 when XSPICE devices are present, which tripled
+# the time points of the core; the analog core keeps its usual 7.
 lappend lines \
     ".save $saves" \
+    ".options xtrtol=7" \
     ".tran 1n $stop" \
     ".control" \
     "run" \

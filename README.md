@@ -25,7 +25,25 @@ degrees.
 
 ## Results
 
-RESULTS_TABLE
+The table below gives the figures of the whole sign-off run of the first
+circuit (`signoff run signoff/piatem.toml` from a fresh clone, schematic
+netlists, no layout). The wake figures are the wake bench's
+post-processing, with its present 1 % ring criterion, applied to the
+waveforms of that run. The limits are the specification's.
+
+| Row | Figure | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|---|
+| error after trim | sensor.error_max_c | 4.0 C | 3.06 | 2.78 | 3.24 | met (stretch 2.0 C unmet) |
+| supply shift | sensor.supply_shift_c | 1.5 C | 1.26 | 1.30 | 1.59 | unmet at ff_hot |
+| wake time | wake.valid_us | 2.0 us | 0.97 | 1.36 | 0.94 | met |
+| DCO start | wake.dco_start_us | 2.0 us | 0.67 | 0.56 | 0.78 | met |
+| power-down current | powerdown.idd_ua | 2.0 uA | | | 0.044 | met, stretch 0.5 uA met |
+CONVERTER_ROWS
+| noise | noise.rms_c | 0.15 C | | | | not built |
+| model agreement | converter.model_error_c | 0.5 C | | | | not built |
+| logic bench, reset, slack, routing | logic.*, flow.* | | | | | not built |
+
+The open rows and every part not built yet are listed in `signoff/pending`.
 
 ## Use
 
