@@ -84,7 +84,56 @@ The figures below are from schematic simulations of the transistor core in
 ngspice; no layout has been drawn. Each names its bench, and the limits are
 the specification's. A run that did not finish is reported as such.
 
-PERFORMANCE_TABLE
+The figures come from the whole sign-off run of the first circuit, from a
+fresh clone. The wake figures are the wake bench's post-processing, with its
+present 1 % ring criterion, applied to that run's waveforms.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Error after trim at -40 to 125 C (sensor bench)
+     - 4.0 C
+     - 3.06 C
+     - 2.78 C
+     - 3.24 C
+   * - Reading shift over 1.62 to 1.98 V at 27 C (sensor bench)
+     - 1.5 C
+     - 1.26 C
+     - 1.30 C
+     - 1.59 C (unmet)
+   * - Enable to first valid sample (wake bench)
+     - 2.0 us
+     - 0.97 us
+     - 1.36 us
+     - 0.94 us
+   * - Enable to DCO at its idle frequency (wake bench)
+     - 2.0 us
+     - 0.67 us
+     - 0.56 us
+     - 0.78 us
+   * - Power-down current (power-down bench)
+     - 2.0 uA
+     -
+     -
+     - 0.044 uA
+   * - Code error of a full conversion (converter bench)
+     - 2 LSB at tt, 4 LSB
+     - not finished
+     - not finished
+     - not finished
+   * - Active power, 1.8 V, 27 C (converter bench)
+     - 450 uW
+     - not finished
+     -
+     -
+
+The reading's slope is about 0.47 per volt of VBE - VDIV, so one LSB of the
+code is about 0.21 C at typical.
 
 5. Status
 =========

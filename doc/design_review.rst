@@ -165,9 +165,10 @@ first circuit was built.
      - The accuracy rows ran without the DCO's load on the rings' rail.
      - major
      - The DCO has its own instance of ``vrail``, so the rings' VR never
-       carries its load, and the sensor bench simulates the whole core with
-       the DCO driven by the clocked counters' error bits.
-     - sensor bench
+       carries its load. The sensor bench simulates the rings' signal path
+       with each counter's input gates as load; the converter bench runs
+       the whole core with the counters clocked.
+     - sensor and converter benches
      - yes
    * - 17
      - Both supply-current rows leave out the datapath.

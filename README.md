@@ -38,12 +38,19 @@ waveforms of that run. The limits are the specification's.
 | wake time | wake.valid_us | 2.0 us | 0.97 | 1.36 | 0.94 | met |
 | DCO start | wake.dco_start_us | 2.0 us | 0.67 | 0.56 | 0.78 | met |
 | power-down current | powerdown.idd_ua | 2.0 uA | | | 0.044 | met, stretch 0.5 uA met |
-CONVERTER_ROWS
+| conversion at typical | converter.code_error_lsb | 2 LSB | not finished | | | see below |
+| conversion | converter.code_error_lsb | 4 LSB | not finished | not finished | not finished | see below |
+| active power | converter.power_uw | 450 uW | not finished | | | see below |
 | noise | noise.rms_c | 0.15 C | | | | not built |
 | model agreement | converter.model_error_c | 0.5 C | | | | not built |
 | logic bench, reset, slack, routing | logic.*, flow.* | | | | | not built |
 
-The open rows and every part not built yet are listed in `signoff/pending`.
+The converter rows had not finished in that run when this page was
+written: one conversion of the whole core took over 70 minutes on one
+thread there, with ngspice's trtol cut to 1 by the XSPICE devices. The
+converter bench now keeps trtol at 7. Its figures are therefore not
+recorded here yet. The open rows and every part not built yet are listed
+in `signoff/pending`.
 
 ## Use
 
