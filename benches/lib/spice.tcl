@@ -72,11 +72,3 @@ proc spice::chip_side {{clock 1}} {
     }
     return $lines
 }
-
-proc spice::ports {prefix count} {
-    set names {}
-    for {set i 0} {$i < $count} {incr i} {
-        lappend names $prefix$i
-    }
-    return [join $names " "]
-}
