@@ -132,8 +132,9 @@ present 1 % ring criterion, applied to that run's waveforms.
      -
      -
 
-The reading's slope is about 0.47 per volt of VBE - VDIV, so one LSB of the
-code is about 0.21 C at typical.
+Between -40 and 125 C at tt the reading D/NB moves by 0.1109 (sensor
+bench, schematic), about 4.1 LSB of the code a degree, so one LSB is about
+0.24 C at typical.
 
 5. Status
 =========

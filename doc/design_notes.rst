@@ -160,11 +160,51 @@ table below (schematic).
 The spread of K/f was 17.0 % (A) and 16.1 % (B) over temperature and
 0.2 % (A) and 1.05 % (B) over supply, against the 2 % that an uncancelled
 drift may have. That result drove the second cut of the rail (section 1.1).
-``make char-vcro`` was not run again on the second cut, because the machine
-was busy with the whole sign-off run. The second cut's K/f is taken from
-the sensor bench instead: between -40 and 125 C at tt the reading moves by
-0.1109 for a change of VBE - VDIV of 0.2347 V, an average K/f of 0.47 per
-volt.
+The second cut was characterised by ``make char-vcro`` at tt (``signoff sim
+signoff/piatem.toml charvcro --corner tt``, 2026-12-20, schematic, 9 minutes
+in all):
+
+.. list-table::
+   :header-rows: 1
+
+   * - T (C)
+     - VDD (V)
+     - f0 A / B (MHz)
+     - K/f A / B (1/V)
+   * - -40
+     - 1.8
+     - 4.918 / 4.922
+     - 0.560 / 0.555
+   * - 27
+     - 1.8
+     - 3.996 / 4.000
+     - 0.522 / 0.517
+   * - 85
+     - 1.8
+     - 3.409 / 3.410
+     - 0.506 / 0.503
+   * - 125
+     - 1.8
+     - 3.073 / 3.073
+     - 0.501 / 0.505
+   * - 27
+     - 1.62
+     - 3.986 / 3.988
+     - 0.518 / 0.515
+   * - 27
+     - 1.98
+     - 4.001 / 4.003
+     - 0.518 / 0.510
+
+K/f now falls steadily with temperature instead of bowing, with a spread of
+11.4 % (A) and 9.9 % (B) over temperature and 0.74 % (A) and 1.35 % (B) over
+supply, and the two rings agree within 1 % at every point. The spread over
+temperature is still five times the 2 % an uncancelled drift may have, so
+the ratio's first-order cancellation carries the accuracy rows; the
+remaining bow is what the sensor bench's error after trim shows (section
+2.3). The K/f of 0.52 per volt at 27 C, from VDIV +/- 50 mV, is a little
+above the 0.47 per volt that the sensor bench gives as the average over
+-40 to 125 C (a reading change of 0.1109 for 0.2347 V of VBE - VDIV).
 
 2.2 VBE and readings at typical
 -------------------------------
