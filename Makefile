@@ -10,7 +10,7 @@ VVP      := $(BUILD)/logic/piatem_logic.vvp
 CORNERS  := tt ss_cold ff_hot
 APT      := tcl tcllib make git
 
-.PHONY: all setup netlists logic lint test convert sensor wake powerdown char-vcro signoff pending clean
+.PHONY: all setup netlists logic lint test convert sensor wake powerdown char-vcro char-dco signoff pending clean
 
 all: logic lint
 
@@ -59,6 +59,9 @@ sensor wake powerdown:
 
 char-vcro:
 	@for corner in $(CORNERS); do signoff sim $(CONFIG) charvcro --corner $$corner || exit 1; done
+
+char-dco:
+	@for corner in $(CORNERS); do signoff sim $(CONFIG) dcogain --corner $$corner || exit 1; done
 
 signoff: all
 	signoff run $(CONFIG)

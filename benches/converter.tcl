@@ -136,15 +136,18 @@ for {set bit 11} {$bit >= 0} {incr bit -1} {
 set code [measure::code_from_bits $bits $supply]
 
 # Window: two discarded cycles after the rings are released, up to the
-# power-down at its close.
+# power-down at its close. The rings' frequencies are taken over exactly
+# that window, with the partial periods at its edges, because whole
+# periods from the first to the last edge inside it can leave out up to
+# a ring period at each end (design notes, code error of a conversion).
 set window_start [expr {$release + 2 * $period}]
 set frequencies [dict create]
 foreach {name file} {a ring_a.txt b ring_b.txt d dco.txt} {
     lassign [measure::read_wrdata [file join $folder $file]] times values
     dict set frequencies $name [measure::crossings $times $values $edge rise]
 }
-set fa [measure::frequency [dict get $frequencies a] $window_start $aen_off]
-set fb [measure::frequency [dict get $frequencies b] $window_start $aen_off]
+set fa [measure::window_frequency [dict get $frequencies a] $window_start $aen_off]
+set fb [measure::window_frequency [dict get $frequencies b] $window_start $aen_off]
 set ideal [measure::ideal_code $fa $fb]
 
 # DCO gain: counts a unit and cycle, from its idle and calibration

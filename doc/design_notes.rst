@@ -65,6 +65,22 @@ counters in 48 s against 130 s. Every transient now uses a 1 ns step and
 KLU through the configuration's ``[spice]`` options. The converter's run
 time is printed by the bench.
 
+The whole sign-off run of 2026-12-19 then did not finish within CI's two
+hours: with XSPICE devices in the deck ngspice cuts trtol to 1, and one
+conversion had not ended after 88 minutes. The converter now sets
+``xtrtol=7``, and a conversion at tt took 70.0 minutes on one thread with
+four other runs on the machine (``signoff sim signoff/piatem.toml converter
+--corner tt``, 2026-12-20). A deck of the first microsecond of that
+conversion showed where the time goes: 3782 time points, 29401 Newton
+iterations and 611 s, of which 429 s are device loading; the same deck with
+the 45 counters replaced by their input gates took 64 s. Three cheaper
+settings were tried on that deck. Device bypass cut it to 377 s, bypass
+with an abstol of 0.1 nA to 291 s, and Gear integration made it slower
+(836 s, 5999 time points). A whole conversion with bypass and that abstol
+took 39.8 minutes, but both rings ran 0.09 % faster than with the default
+settings and the code moved by 2 LSB (section 1.9), so the bench keeps
+ngspice's default tolerances and pays the longer run.
+
 1.4 Readings that depend on the measurement window
 ---------------------------------------------------
 
@@ -114,6 +130,50 @@ The first cascoded PTAT sink delivered 1.56 uA for 1.7 uA at ss_cold,
 because its diode and its mirror device sat at different drain voltages. The
 diode is now cascoded like the output, and the sink delivers 1.70 uA from
 0.35 V up with an output resistance above 100 Mohm.
+
+1.9 Code error of a conversion and the DCO's unit gains
+--------------------------------------------------------
+
+The converter at tt (``signoff sim signoff/piatem.toml converter --corner
+tt``, 2026-12-20, schematic) gave code 1892 and 368 uW. Its bench then took
+the ideal from whole ring periods between the first and last rising edge
+inside the window, 1891.92, an error of 0.08 LSB. The same conversion with
+device bypass gave 1894 against 1891.50, an error of 2.5 LSB, above the
+2 LSB of the typical row. Three causes were found on those runs'
+waveforms, the first two from a one-off replay of ring A's and ring B's
+crossings through ideal counters, a script that is not kept in the
+project:
+
+* The ideal's whole periods left out up to a ring period at each end of
+  the 4 us window, about 0.8 period on these runs. The rings'
+  frequencies scatter by about 0.2 % from one period to the next while
+  the counters run, so that share alone moved the ideal by almost 1 LSB.
+  The bench now takes each ring's frequency over exactly the window, with
+  the partial periods at its edges (``measure::window_frequency``), and
+  the same waveforms give ideals of 1892.86 (error 0.86 LSB) and 1891.44
+  (error 2.56 LSB with bypass).
+* The converter weights the window by the sinc2 triangle, the ideal by a
+  flat mean, and with that scatter the two differ by about 1 LSB (triangle
+  1891.90 against mean 1892.86 on the run without bypass, 1892.24 against
+  1891.44 with it). The code follows the triangle to 0.1 LSB on the first
+  run and to 1.8 LSB on the second.
+* The DCO's units do not have equal gains. ``make char-dco`` at tt (the
+  DCO on its own vrail, schematic, 2026-12-20) gives 0.89 count a unit and
+  cycle for one speed unit, 0.82 for two, 1.17 for one slow unit and 1.26
+  for two, so with one coefficient of 1.0 ring A's first-stage error is
+  left at about 11 % and ring B's at about 17 %. The four calibration units
+  together give only 0.64 because the DCO's current law compresses, so a
+  calibration from four units would set c 50 % too high. At the other
+  corners the mismatch differs: at ss_cold one speed unit gives 0.44
+  and one slow unit 1.22, at ff_hot 0.68 and 0.79 (same run); the cause
+  of the corner dependence has not been examined yet.
+
+The fixed c of 1.0 lies between the small-signal gains of the two kinds of
+unit, and the logic keeps it. The next cut of the DCO must bring the slow
+units' gain to the speed units' and calibrate with one or two units, and
+the source of the rings' frequency scatter (the shared VR and the
+counters' kick-back) must be found before the conversion rows can be
+counted as met with margin.
 
 2. Characterisation records
 ===========================

@@ -56,7 +56,8 @@ The first review found the twelve cases in the following table.
      - c = 1/gD measured in every conversion from 16 idle and 16 calibration
        cycles. The first cut uses a fixed c from the gain measured at
        typical.
-     - rows conversion and conversion_typical
+     - rows conversion and conversion_typical; ``make char-dco`` for the
+       DCO's unit gains
      - partly; the calibration is not built
    * - 5
      - Power-down leakage of 7 to 10 uA from unheaded counters, buffers and

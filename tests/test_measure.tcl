@@ -54,6 +54,41 @@ check frequency_needs_three_crossings {
     fails {measure::frequency {1e-6 2e-6} 0 3e-6} *fewer*
 }
 
+check window_frequency_counts_partial_periods {
+    # a quarter period before the first and half after the last crossing
+    near [measure::window_frequency {0 1 2 3 4} 0.25 3.5] 1.0 1e-12
+    # twice the rate gives twice the frequency
+    near [measure::window_frequency {0 0.5 1 1.5 2} 0.125 1.75] 2.0 1e-12
+}
+
+check window_frequency_is_not_whole_periods {
+    # the period grows from 1 to 2 at t = 3; whole periods from 1 to 5
+    # give 0.75, the exact window 0.5 to 6.5 gives 4.25 periods in 6
+    near [measure::window_frequency {0 1 2 3 5 7} 0.5 6.5] [expr {4.25 / 6}] 1e-12
+    near [measure::frequency {0 1 2 3 5 7} 0.5 6.5] 0.75 1e-12
+}
+
+check window_frequency_of_sine {
+    lassign [sine_wave 4.0e6 2.0e-6 1.0e-10] times values
+    set crossings [measure::crossings $times $values 0.9 rise]
+    near [measure::window_frequency $crossings 0.13e-6 1.91e-6] 4.0e6 40
+}
+
+check window_frequency_head_from_true_period {
+    # start lies in a period of 2 (crossings at -1 and 1); the head is a
+    # quarter of it, not half of the first period inside
+    near [measure::window_frequency {-1 1 2 3 4} 0.5 3.5] [expr {2.75 / 3.0}] 1e-12
+    near [measure::window_frequency {1 2 3 4} 0.5 3.5] 1.0 1e-12
+}
+
+check window_frequency_needs_three_crossings {
+    fails {measure::window_frequency {1 2} 0 3} *fewer*
+}
+
+check window_frequency_reversed_window_fails {
+    fails {measure::window_frequency {0 1 2 3 4} 3.5 0.25} *after*
+}
+
 # ------------------------------------------------------------------
 # Settling
 # ------------------------------------------------------------------
@@ -249,4 +284,27 @@ check wrdata_garbled_fails {
 
 check wrdata_missing_fails {
     fails {measure::read_wrdata /nonexistent/wave.txt} {*no waveform*}
+}
+
+# ------------------------------------------------------------------
+# DCO unit gain
+# ------------------------------------------------------------------
+
+check unit_gain_known_answer {
+    # 1 MHz more over one 31.25 ns cycle is 0.03125 periods, 0.9375 counts
+    near [measure::unit_gain 8.0e6 9.0e6 1] 0.9375 1e-12
+    near [measure::unit_gain 8.0e6 9.0e6 2] 0.46875 1e-12
+}
+
+check unit_gain_sign_follows_order {
+    near [measure::unit_gain 9.0e6 8.0e6 1] -0.9375 1e-12
+    near [measure::unit_gain 7.0e6 8.0e6 1] 0.9375 1e-12
+}
+
+check unit_gain_no_units_fails {
+    fails {measure::unit_gain 8.0e6 9.0e6 0} *positive*
+}
+
+check unit_gain_garbled_fails {
+    fails {measure::unit_gain 8.0e6 9.0e6x 1} *numbers*
 }

@@ -125,8 +125,44 @@ proc measure::frequency {crossings start stop} {
     if {[llength $inside] < 3} {
         error "fewer than three crossings between $start and $stop"
     }
-    set periods [expr {[llength $inside] - 1}]
+    set periods [expr {double([llength $inside] - 1)}]
     return [expr {$periods / ([lindex $inside end] - [lindex $inside 0])}]
+}
+
+# Mean frequency over exactly [start, stop]: the whole periods between
+# the first and last crossing inside, plus the fractions of a period
+# before the first and after the last crossing. The head's fraction is
+# taken from the period that holds start where a crossing before start
+# is known, else from the first period inside. The tail's is always taken
+# from the last period inside, because a ring that stops at stop gives no
+# true crossing after it.
+proc measure::window_frequency {crossings start stop} {
+    if {$stop <= $start} {
+        error "window must end after it starts: $start to $stop"
+    }
+    set inside {}
+    set earlier {}
+    foreach time $crossings {
+        if {$time < $start} {
+            set earlier $time
+        } elseif {$time <= $stop} {
+            lappend inside $time
+        }
+    }
+    if {[llength $inside] < 3} {
+        error "fewer than three crossings between $start and $stop"
+    }
+    set first  [lindex $inside 0]
+    set before [lindex $inside end-1]
+    set last   [lindex $inside end]
+    if {$earlier ne ""} {
+        set head [expr {($first - $start) / ($first - $earlier)}]
+    } else {
+        set head [expr {($first - $start) / ([lindex $inside 1] - $first)}]
+    }
+    set tail [expr {($stop - $last) / ($last - $before)}]
+    set periods [expr {double([llength $inside] - 1) + $head + $tail}]
+    return [expr {$periods / ($stop - $start)}]
 }
 
 # Frequency of each period, as a list of {time frequency} at each period's end.
@@ -308,4 +344,24 @@ proc measure::code_from_bits {voltages supply} {
 
 proc measure::code_error {code ideal} {
     return [expr {abs($code - $ideal)}]
+}
+
+# ------------------------------------------------------------------
+# DCO
+# ------------------------------------------------------------------
+
+# Counts a unit and cycle of DCO units that move its frequency from
+# 'from' to 'to': 30 counts a period over one clock period. A speed unit
+# is measured from idle to loaded, a slow unit from loaded to idle, so
+# that either gives a positive gain when it works the right way.
+proc measure::unit_gain {from to units {period 31.25e-9}} {
+    foreach value [list $from $to $units $period] {
+        if {![string is double -strict $value]} {
+            error "unit gain needs numbers, got '$value'"
+        }
+    }
+    if {$units <= 0 || $period <= 0} {
+        error "unit gain needs a positive number of units and period"
+    }
+    return [expr {($to - $from) * 30.0 * $period / $units}]
 }
