@@ -8,9 +8,9 @@ BUILD    := build
 RTL      := rtl/piatem_ctrl.sv rtl/piatem_dsp.sv rtl/piatem_logic.sv
 VVP      := $(BUILD)/logic/piatem_logic.vvp
 CORNERS  := tt ss_cold ff_hot
-APT      := tcl tcllib make git
+APT      := tcl tcllib make git gnuplot-nox
 
-.PHONY: all setup netlists logic lint test convert sensor wake powerdown char-vcro char-dco signoff pending clean
+.PHONY: all setup netlists logic lint test convert sensor wake powerdown char-vcro char-dco plots signoff pending clean
 
 all: logic lint
 
@@ -58,10 +58,17 @@ sensor wake powerdown:
 	signoff sim $(CONFIG) $@ --corner $(or $(CORNER),tt)
 
 char-vcro:
-	@for corner in $(CORNERS); do signoff sim $(CONFIG) charvcro --corner $$corner || exit 1; done
+	@for corner in $(CORNERS); do signoff sim $(CONFIG) charvcro --corner $$corner --out $(BUILD)/charvcro-$$corner || exit 1; done
 
 char-dco:
-	@for corner in $(CORNERS); do signoff sim $(CONFIG) dcogain --corner $$corner || exit 1; done
+	@for corner in $(CORNERS); do signoff sim $(CONFIG) dcogain --corner $$corner --out $(BUILD)/dcogain-$$corner || exit 1; done
+
+# The datasheet's curves from a whole sign-off run (RUN) and a char-vcro
+# run at tt (CHAR), each the --out folder of its run.
+RUN  ?= build/signoff/piatem
+CHAR ?= build/charvcro-tt
+plots:
+	tclsh scripts/plots.tcl $(RUN) $(CHAR)
 
 signoff: all
 	signoff run $(CONFIG)

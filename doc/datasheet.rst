@@ -136,6 +136,16 @@ Between -40 and 125 C at tt the reading D/NB moves by 0.1109 (sensor
 bench, schematic), about 4.1 LSB of the code a degree, so one LSB is about
 0.24 C at typical.
 
+The curves below are written by ``make plots`` from the logs of the
+whole sign-off run of 2026-12-20 (sensor bench, schematic) and of
+``make char-vcro`` at tt of the same day (schematic).
+
+.. image:: plots/error_after_trim.png
+   :alt: error after a 27 and 85 C trim against temperature at tt, ss_cold and ff_hot
+
+.. image:: plots/ring_pair_tt.png
+   :alt: ring frequencies at VDIV and K/f against temperature at tt
+
 5. Status
 =========
 

@@ -166,7 +166,15 @@ project:
   calibration from four units would set c 50 % too high. At the other
   corners the mismatch differs: at ss_cold one speed unit gives 0.44
   and one slow unit 1.22, at ff_hot 0.68 and 0.79 (same run); the cause
-  of the corner dependence has not been examined yet.
+  at ss_cold is headroom: the DCO's ring needs its source node vs at
+  1.42 V there while the header leaves 1.58 V, so the speed units' pfet
+  sources work in triode with 0.16 V across them, and the slow units'
+  nfet sinks do not (tt: vs 1.34 V, vdco 1.77 V; the same deck with vs
+  and vdco saved). Sources and base units
+  four times wider, tried on a copy of the netlist at the three corners,
+  did not help: the ring's current and vs rose with them, and the gains
+  were 0.42 against 1.19 at ss_cold (8.64 MHz idle and 0.93 against 1.08
+  at tt). That change was not kept.
 
 The fixed c of 1.0 lies between the small-signal gains of the two kinds of
 unit, and the logic keeps it. The next cut of the DCO must bring the slow

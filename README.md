@@ -67,8 +67,11 @@ make setup test
 ngspice, Icarus Verilog, Yosys, the sky130A PDK under `$PDK_ROOT` and
 `signoff` are present. Other targets are `make sensor`, `make wake`,
 `make powerdown` (one bench at tt, or at `CORNER=ss_cold` or `ff_hot`),
-`make char-vcro` (the ring pair's K/f at every corner), `make netlists`
-(rewrites the generated core top and power-down deck) and `make signoff`.
+`make char-vcro` (the ring pair's K/f at every corner), `make char-dco`
+(the DCO's unit gains at every corner), `make plots` (the datasheet's PNG
+curves in doc/plots from a finished sign-off run and char-vcro run, through
+gnuplot), `make netlists` (rewrites the generated core top and power-down
+deck) and `make signoff`.
 
 ## Sign-off
 
