@@ -77,10 +77,14 @@ foreach block $core::referenced {
 set edge [expr {$supply / 2}]
 set final [expr {$stop - 20e-9}]
 # ngspice cuts trtol to 1 when XSPICE devices are present, which tripled
-# the time points of the core; the analog core keeps its usual 7.
+# the time points of the core; the analog core keeps its usual 7. Device
+# bypass skips the counters' devices between their edges: without it a
+# conversion took 70 to 95 minutes under CI's load, and the six
+# conversions of a sign-off run did not fit CI's two hours (design
+# notes, transient run time).
 lappend lines \
     ".save $saves" \
-    ".options xtrtol=7" \
+    ".options xtrtol=7 bypass=1" \
     ".tran 1n $stop" \
     ".control" \
     "run" \
@@ -150,18 +154,37 @@ set fa [measure::window_frequency [dict get $frequencies a] $window_start $aen_o
 set fb [measure::window_frequency [dict get $frequencies b] $window_start $aen_off]
 set ideal [measure::ideal_code $fa $fb]
 
-# DCO gain: counts a unit and cycle, from its idle and calibration
-# frequencies, 30 counts a period
-set dco_idle [measure::frequency [dict get $frequencies d] [expr {$cal_on - 16 * $period}] $cal_on]
-set dco_cal  [measure::frequency [dict get $frequencies d] [expr {$cal_on + 2 * $period}] $cal_off]
-set gain [expr {($dco_cal - $dco_idle) * 30 * $period / $cal_units}]
+# DCO gain in the logic's own calibration windows: 16 idle cycles before
+# cal and the cal cycles after two settling cycles, from one DCO phase.
+# A slow DCO (5.9 MHz at ff_hot) can leave fewer than three of that
+# phase's edges in the 0.5 us idle window; that is reported, and the
+# rows' figures below do not depend on it.
+set dco_edges [dict get $frequencies d]
+set dco_first [lindex [lmap edge $dco_edges {expr {$edge > $aen_on ? $edge : [continue]}}] 0]
+if {[catch {
+    set dco_idle [measure::frequency $dco_edges [expr {$cal_on - 16 * $period}] $cal_on]
+    set dco_cal  [measure::frequency $dco_edges [expr {$cal_on + 2 * $period}] $cal_off]
+    set gain [measure::unit_gain $dco_idle $dco_cal $cal_units $period]
+} problem]} {
+    set gain_text "converter measured gD: not measured in the calibration windows ($problem)"
+    set dco_text "DCO frequency not measured in the calibration windows"
+} else {
+    set gain_text [format "converter measured gD %.4f counts a unit and cycle, c for it %.4f" $gain [expr {1.0 / $gain}]]
+    set dco_text [format "DCO idle %.4f MHz, with cal %.4f MHz" [expr {$dco_idle / 1e6}] [expr {$dco_cal / 1e6}]]
+}
+if {$dco_first eq ""} {
+    set start_text "converter DCO: no rising edge after aen"
+} else {
+    set start_text [format "converter DCO first rising edge %.3f us after aen, calibration idle window from %.3f us" \
+        [expr {($dco_first - $aen_on) * 1e6}] [expr {($cal_on - 16 * $period - $aen_on) * 1e6}]]
+}
 
 # ------------------------------------------------------------------
 # Report
 # ------------------------------------------------------------------
-puts [format "converter fa %.5f MHz, fb %.5f MHz, DCO idle %.4f MHz, with cal %.4f MHz" \
-    [expr {$fa / 1e6}] [expr {$fb / 1e6}] [expr {$dco_idle / 1e6}] [expr {$dco_cal / 1e6}]]
-puts [format "converter measured gD %.4f counts a unit and cycle, c for it %.4f" $gain [expr {1.0 / $gain}]]
+puts [format "converter fa %.5f MHz, fb %.5f MHz, %s" [expr {$fa / 1e6}] [expr {$fb / 1e6}] $dco_text]
+puts $start_text
+puts $gain_text
 puts [format "converter code %d, ideal %.2f, DONE at %.3f us after EN" $code $ideal [expr {($done_at - $enable) * 1e6}]]
 foreach block $core::blocks {
     puts [format "converter power %-10s %8.2f uW" $block [lindex [measure::require $text power_$block] 0]]
