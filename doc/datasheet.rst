@@ -84,9 +84,8 @@ The figures below are from schematic simulations of the transistor core in
 ngspice; no layout has been drawn. Each names its bench, and the limits are
 the specification's. A run that did not finish is reported as such.
 
-The figures come from the whole sign-off run of the first circuit, from a
-fresh clone. The wake figures are the wake bench's post-processing, with its
-present 1 % ring criterion, applied to that run's waveforms.
+The figures come from the whole sign-off run of 2026-12-20, from a fresh
+clone (``.ci/run``), with device bypass in the converter bench.
 
 .. list-table::
    :header-rows: 1
@@ -123,12 +122,12 @@ present 1 % ring criterion, applied to that run's waveforms.
      - 0.044 uA
    * - Code error of a full conversion (converter bench)
      - 2 LSB at tt, 4 LSB
-     - not finished
-     - not finished
-     - not finished
+     - 0.06 LSB
+     - 1.38 LSB
+     - 0.99 LSB
    * - Active power, 1.8 V, 27 C (converter bench)
      - 450 uW
-     - not finished
+     - 367 uW
      -
      -
 
@@ -145,6 +144,12 @@ whole sign-off run of 2026-12-20 (sensor bench, schematic) and of
 
 .. image:: plots/ring_pair_tt.png
    :alt: ring frequencies at VDIV and K/f against temperature at tt
+
+The code error of a single conversion is near its limit at typical: the
+same tt conversion gave 0.86 LSB with ngspice's default tolerances and
+2.56 LSB with a looser abstol (design notes, section 1.9). Active power by
+block at tt: front end 54 uW, the two rails 51 uW each, ring pair 14 uW,
+DCO 60 uW, counters and clock 136 uW; the logic's power is not included.
 
 5. Status
 =========

@@ -78,8 +78,18 @@ settings were tried on that deck. Device bypass cut it to 377 s, bypass
 with an abstol of 0.1 nA to 291 s, and Gear integration made it slower
 (836 s, 5999 time points). A whole conversion with bypass and that abstol
 took 39.8 minutes, but both rings ran 0.09 % faster than with the default
-settings and the code moved by 2 LSB (section 1.9), so the bench keeps
-ngspice's default tolerances and pays the longer run.
+settings and the code moved by 2 LSB (section 1.9). The whole sign-off run
+of 2026-12-20 with the default settings then showed that they do not fit:
+its six conversions took 69 to 80 minutes each under the run's own load,
+one of them was still running after 98 minutes, and the run had passed
+100 minutes when it was stopped. The converter bench therefore runs with
+device bypass alone, the smaller of the two departures from the default
+tolerances, and the figures it gives are reported as such. In the next
+whole sign-off run (2026-12-20, fresh clone, bypass alone) a conversion
+took 42 to 50 minutes, and at tt it gave code 1893 against an ideal of
+1893.06 and rings 0.09 % faster than with the default settings (code 1892
+against 1892.86). The two settings agree to 1 LSB on this circuit, which
+is about the scatter of a single conversion (section 1.9).
 
 1.4 Readings that depend on the measurement window
 ---------------------------------------------------

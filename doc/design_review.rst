@@ -114,8 +114,11 @@ The first review found the twelve cases in the following table.
    * - 12
      - CI time of about 50 minutes.
      - minor
-     - minutes = 45 on the converter bench, its run time printed, the circuit
-       fault aimed at the one-run powerdown row.
+     - The converter bench keeps trtol at 7 beside the XSPICE devices and
+       uses device bypass, its time-out is 100 minutes and it prints its
+       run time; the circuit fault is aimed at the one-run powerdown row.
+       Six conversions still dominate a sign-off run (design notes,
+       transient run time).
      - converter bench prints its run time
      - yes
 

@@ -25,11 +25,10 @@ degrees.
 
 ## Results
 
-The table below gives the figures of the whole sign-off run of the first
-circuit (`signoff run signoff/piatem.toml` from a fresh clone, schematic
-netlists, no layout). The wake figures are the wake bench's
-post-processing, with its present 1 % ring criterion, applied to the
-waveforms of that run. The limits are the specification's.
+The table below gives the figures of the whole sign-off run of 2026-12-20
+(`.ci/run`, so `signoff run signoff/piatem.toml`, in a fresh clone at the
+commit that set device bypass in the converter bench; schematic netlists,
+no layout). The limits are the specification's.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
@@ -38,18 +37,22 @@ waveforms of that run. The limits are the specification's.
 | wake time | wake.valid_us | 2.0 us | 0.97 | 1.36 | 0.94 | met |
 | DCO start | wake.dco_start_us | 2.0 us | 0.67 | 0.56 | 0.78 | met |
 | power-down current | powerdown.idd_ua | 2.0 uA | | | 0.044 | met, stretch 0.5 uA met |
-| conversion at typical | converter.code_error_lsb | 2 LSB | not finished | | | see below |
-| conversion | converter.code_error_lsb | 4 LSB | not finished | not finished | not finished | see below |
-| active power | converter.power_uw | 450 uW | not finished | | | see below |
+| conversion at typical | converter.code_error_lsb | 2 LSB | 0.06 | | | met |
+| conversion | converter.code_error_lsb | 4 LSB | 0.06 | 1.38 | 0.99 | met |
+| active power | converter.power_uw | 450 uW | 367 | | | met |
 | noise | noise.rms_c | 0.15 C | | | | not built |
 | model agreement | converter.model_error_c | 0.5 C | | | | not built |
 | logic bench, reset, slack, routing | logic.*, flow.* | | | | | not built |
 
-The converter rows had not finished in that run when this page was
-written: one conversion of the whole core took over 70 minutes on one
-thread there, with ngspice's trtol cut to 1 by the XSPICE devices. The
-converter bench now keeps trtol at 7. Its figures are therefore not
-recorded here yet. The open rows and every part not built yet are listed
+A conversion of the whole core took 42 to 50 minutes on one thread in that
+run, with device bypass. The code error of one conversion is near its
+limit at typical: the same conversion without bypass gave 0.86 LSB, and
+with bypass and a looser abstol 2.56 LSB, against the ideal that the bench
+now takes over exactly the window. The causes, the DCO's unequal speed and
+slow unit gains and the rings' period scatter under the counters, are in
+doc/design_notes.rst.
+
+The open rows and every part not built yet are listed
 in `signoff/pending`.
 
 ## Use
