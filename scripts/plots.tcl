@@ -82,6 +82,22 @@ proc plots::write_file {path text} {
     close $handle
 }
 
+# Writes NAME.dat and NAME.gp in work, the script's first lines common to
+# every plot and the rest from lines, and runs gnuplot on it.
+proc plots::draw {work out name data width title xlabel lines} {
+    write_file [file join $work $name.dat] $data
+    set script [file join $work $name.gp]
+    set head [list \
+        "# Written by scripts/plots.tcl" \
+        "set terminal pngcairo size $width,400 font 'sans,10'" \
+        "set output '[file join $out $name.png]'" \
+        "set title '$title'" \
+        "set xlabel '$xlabel'" \
+        "set grid"]
+    write_file $script [join [concat $head $lines] \n]\n
+    gnuplot $script
+}
+
 proc plots::gnuplot {script} {
     if {[catch {exec gnuplot $script 2>@1} message]} {
         error "gnuplot failed on $script: $message"
@@ -105,24 +121,16 @@ proc plots::main {run char} {
         }
         append data "\n\n"
     }
-    write_file [file join $work error_after_trim.dat] $data
-    set script [file join $work error_after_trim.gp]
-    write_file $script [join [list \
-        "# Written by scripts/plots.tcl" \
-        "set terminal pngcairo size 720,400 font 'sans,10'" \
-        "set output '[file join $out error_after_trim.png]'" \
-        "set title 'Error after a 27 and 85 C trim (sensor bench, schematic)'" \
-        "set xlabel 'Temperature (C)'" \
+    set file [file join $work error_after_trim.dat]
+    draw $work $out error_after_trim $data 720 \
+        "Error after a 27 and 85 C trim (sensor bench, schematic)" "Temperature (C)" [list \
         "set ylabel 'Error (C)'" \
         "set yrange \[-5:5\]" \
-        "set grid" \
         "set key outside right" \
         "plot 4 with lines dt 2 lc 'black' title 'limit', -4 with lines dt 2 lc 'black' notitle, \\" \
-        "     '[file join $work error_after_trim.dat]' index 0 with linespoints lc rgb '#1f77b4' title 'tt', \\" \
+        "     '$file' index 0 with linespoints lc rgb '#1f77b4' title 'tt', \\" \
         "     '' index 1 with linespoints lc rgb '#2ca02c' title 'ss\\_cold', \\" \
-        "     '' index 2 with linespoints lc rgb '#d62728' title 'ff\\_hot'" \
-        ] \n]\n
-    gnuplot $script
+        "     '' index 2 with linespoints lc rgb '#d62728' title 'ff\\_hot'"]
 
     # ring pair at tt: f0 and K/f against temperature
     set rows [ring_rows [read_text [file join $char spec charvcro tt command.log]]]
@@ -137,25 +145,17 @@ proc plots::main {run char} {
         }
         append data "\n\n"
     }
-    write_file [file join $work ring_pair_tt.dat] $data
-    set script [file join $work ring_pair_tt.gp]
-    write_file $script [join [list \
-        "# Written by scripts/plots.tcl" \
-        "set terminal pngcairo size 640,400 font 'sans,10'" \
-        "set output '[file join $out ring_pair_tt.png]'" \
-        "set title 'Ring pair at tt, 1.8 V (make char-vcro, schematic)'" \
-        "set xlabel 'Temperature (C)'" \
+    set file [file join $work ring_pair_tt.dat]
+    draw $work $out ring_pair_tt $data 640 \
+        "Ring pair at tt, 1.8 V (make char-vcro, schematic)" "Temperature (C)" [list \
         "set ylabel 'f at VDIV (MHz)'" \
         "set y2label 'K/f (1/V)'" \
         "set y2tics" \
         "set ytics nomirror" \
-        "set grid" \
-        "plot '[file join $work ring_pair_tt.dat]' index 0 using 1:2 with linespoints title 'f, ring A', \\" \
+        "plot '$file' index 0 using 1:2 with linespoints title 'f, ring A', \\" \
         "     '' index 1 using 1:2 with linespoints title 'f, ring B', \\" \
         "     '' index 0 using 1:3 axes x1y2 with linespoints title 'K/f, ring A', \\" \
-        "     '' index 1 using 1:3 axes x1y2 with linespoints title 'K/f, ring B'" \
-        ] \n]\n
-    gnuplot $script
+        "     '' index 1 using 1:3 axes x1y2 with linespoints title 'K/f, ring B'"]
     puts "plots written to [file join $out]"
 }
 
