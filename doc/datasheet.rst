@@ -84,8 +84,10 @@ The figures below are from schematic simulations of the transistor core in
 ngspice; no layout has been drawn. Each names its bench, and the limits are
 the specification's. A run that did not finish is reported as such.
 
-The figures come from the whole sign-off run of 2026-12-20, from a fresh
-clone (``.ci/run``), with device bypass in the converter bench.
+The figures come from the bench logs of the whole sign-off run of
+2026-12-20, from a fresh clone (``.ci/run``), with device bypass in the
+converter bench. That run had not finished its last conversion (for the
+model-agreement row, not built yet) when this page was written.
 
 .. list-table::
    :header-rows: 1

@@ -28,7 +28,10 @@ degrees.
 The table below gives the figures of the whole sign-off run of 2026-12-20
 (`.ci/run`, so `signoff run signoff/piatem.toml`, in a fresh clone at the
 commit that set device bypass in the converter bench; schematic netlists,
-no layout). The limits are the specification's.
+no layout), read from its bench logs. That run's last conversion, at ff_hot
+and 27 C for the model-agreement row that is not built yet, and its planted
+fault had not finished when this page was written, so its verdict and total
+time are not recorded. The limits are the specification's.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
