@@ -166,6 +166,10 @@ if {[catch {
     set dco_cal  [measure::frequency $dco_edges [expr {$cal_on + 2 * $period}] $cal_off]
     set gain [measure::unit_gain $dco_idle $dco_cal $cal_units $period]
 } problem]} {
+    # only a window short of edges is reported; any other error stops the bench
+    if {![string match "fewer than three crossings*" $problem]} {
+        error $problem
+    }
     set gain_text "converter measured gD: not measured in the calibration windows ($problem)"
     set dco_text "DCO frequency not measured in the calibration windows"
 } else {
