@@ -77,7 +77,7 @@ module piatem_ctrl (
         if (!rst_n) begin
             en_sync <= 2'b11;
             state   <= LOCKOUT;
-            code    <= 12'd0;
+            code    <= 12'd4095;
         end else begin
             en_sync <= {en_sync[0], en};
 

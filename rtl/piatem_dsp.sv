@@ -5,7 +5,9 @@
 `timescale 1ns/1ps
 
 module piatem_dsp #(
-    parameter int COEFF_Q8 = 256
+    parameter int CAL_UNITS  = 2,
+    parameter int CAL_WINDOW = 16,
+    parameter int IDLE_START = 24
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -15,10 +17,7 @@ module piatem_dsp #(
     output logic        cal,
     output logic        hold_rings,
     output logic        done,
-    output logic [11:0] code,
-
-    output logic [7:0]  cal_idle,
-    output logic [7:0]  cal_loaded
+    output logic [11:0] code
 );
 
     // ------------------------------------------------------------------------
@@ -26,26 +25,36 @@ module piatem_dsp #(
     // ------------------------------------------------------------------------
     // Cycle 0 is the first cycle out of reset, with aen already asserted.
     // The counts are registered once, so those seen in cycle n belong to the
-    // analog clock interval that ended at the start of cycle n - 1.
-    localparam int HOLD_FIRST    = 16;
-    localparam int CAL_FIRST     = 32;
-    localparam int WAIT_END      = 48;
-    localparam int IDLE_FIRST    = 18;
-    localparam int LOADED_FIRST  = 34;
-    localparam int LOADED_LAST   = 49;
-    localparam int PRIME         = 50;
-    localparam int WINDOW_FIRST  = 51;
-    localparam int WINDOW_LAST   = 178;
-    localparam int ANALOG_LAST   = 177;
-    localparam int DIVIDE_LOAD   = 179;
-    localparam int DIVIDE_LAST   = 195;
-    localparam int FINISH        = 196;
+    // analog clock interval n - 2. The DCO is counted idle over CAL_WINDOW
+    // intervals from IDLE_START, then with cal asserted over as many
+    // intervals after one settling interval. The rings are held at zero
+    // error throughout, and released when cal falls.
+    localparam int CAL_SETTLE    = 1;
+    localparam int CAL_FIRST     = IDLE_START + CAL_WINDOW;
+    localparam int IDLE_FIRST    = IDLE_START + 2;
+    localparam int LOADED_FIRST  = CAL_FIRST + CAL_SETTLE + 2;
+    localparam int LOADED_LAST   = LOADED_FIRST + CAL_WINDOW - 1;
+    localparam int WAIT_END      = LOADED_LAST - 1;
+    localparam int PRIME         = WAIT_END + 2;
+    localparam int WINDOW_FIRST  = PRIME + 1;
+    localparam int WINDOW_LAST   = WINDOW_FIRST + 127;
+    localparam int ANALOG_LAST   = WINDOW_LAST - 1;
+    localparam int DIVIDE_LOAD   = WINDOW_LAST + 1;
+    localparam int DIVIDE_LAST   = DIVIDE_LOAD + 16;
+    localparam int FINISH        = DIVIDE_LAST + 1;
 
-    // ring mean of 2 to 6 counts a cycle over 128 cycles
-    localparam int TOTAL_MIN     = 256;
-    localparam int TOTAL_MAX     = 768;
+    // c = CAL_WINDOW CAL_UNITS / (loaded - idle), in Q8, divided with one
+    // extra bit for rounding. A DCO gain under a quarter count a unit and
+    // cycle is a fault, which also bounds c below 4.
+    localparam int CAL_STEPS     = 12;
+    localparam int CAL_NUMERATOR = 512 * CAL_WINDOW * CAL_UNITS;
+    localparam int CAL_FLOOR     = (CAL_WINDOW * CAL_UNITS + 3) / 4;
+    localparam int CAL_START     = LOADED_LAST + 1;
+    localparam int CAL_LAST      = CAL_START + CAL_STEPS;
 
-    localparam logic signed [11:0] COEFF = 12'(COEFF_Q8);
+    // ring mean of 1 to 12 counts a cycle over 128 cycles
+    localparam int TOTAL_MIN     = 128;
+    localparam int TOTAL_MAX     = 1536;
 
     function automatic logic [3:0] popcount(input logic [14:0] bits);
         popcount = '0;
@@ -60,20 +69,30 @@ module piatem_dsp #(
     logic [3:0]         count_dco;
     logic [3:0]         dco_previous;
 
+    logic [8:0]         cal_idle;
+    logic [8:0]         cal_loaded;
+    logic [8:0]         cal_difference;
+    logic               cal_fault;
+    logic [11:0]        cal_remainder;
+    logic [11:0]        cal_shifted;
+    logic [CAL_STEPS-1:0] cal_quotient;
+    logic [11:0]        coeff;
+
     logic               in_window;
     logic [6:0]         window_index;
     logic [6:0]         weight;
     logic signed [5:0]  difference_rings;
     logic signed [5:0]  difference_dco;
-    logic signed [19:0] sample;
 
-    logic signed [31:0] sum_d;
+    logic signed [19:0] sum_rings;
+    logic signed [19:0] sum_dco;
     logic [15:0]        sum_nb;
     logic [10:0]        total_a;
     logic [10:0]        total_b;
 
+    logic signed [31:0] sum_d;
     logic [31:0]        magnitude;
-    logic [32:0]        dividend;
+    logic [37:0]        dividend;
     logic [16:0]        remainder;
     logic [16:0]        shifted;
     logic [15:0]        quotient;
@@ -92,12 +111,12 @@ module piatem_dsp #(
         if (!rst_n) begin
             cycle      <= 8'd0;
             analog_on  <= 1'b1;
-            hold_rings <= 1'b0;
+            hold_rings <= 1'b1;
             cal        <= 1'b0;
         end else if (!done) begin
             cycle      <= next_cycle;
             analog_on  <= (next_cycle <= ANALOG_LAST);
-            hold_rings <= (next_cycle >= HOLD_FIRST) && (next_cycle < WAIT_END);
+            hold_rings <= (next_cycle < WAIT_END);
             cal        <= (next_cycle >= CAL_FIRST) && (next_cycle < WAIT_END);
         end
     end
@@ -118,31 +137,56 @@ module piatem_dsp #(
     end
 
     // ------------------------------------------------------------------------
-    // DCO gain calibration counts
+    // DCO gain calibration
     // ------------------------------------------------------------------------
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            cal_idle   <= 8'd0;
-            cal_loaded <= 8'd0;
-        end else if (cycle >= IDLE_FIRST && cycle < LOADED_FIRST) begin
-            cal_idle   <= cal_idle + 8'(count_dco);
+            cal_idle   <= '0;
+            cal_loaded <= '0;
+        end else if (cycle >= IDLE_FIRST && cycle < IDLE_FIRST + CAL_WINDOW) begin
+            cal_idle   <= cal_idle + 9'(count_dco);
         end else if (cycle >= LOADED_FIRST && cycle <= LOADED_LAST) begin
-            cal_loaded <= cal_loaded + 8'(count_dco);
+            cal_loaded <= cal_loaded + 9'(count_dco);
         end
     end
 
-    // ------------------------------------------------------------------------
-    // Noise-cancellation filter
-    // ------------------------------------------------------------------------
-    // Ring A's error bits speed the DCO, so the DCO's first difference is
-    // added with a positive coefficient.
-    assign difference_rings = $signed({2'b00, count_a}) - $signed({2'b00, count_b});
-    assign difference_dco   = $signed({2'b00, count_dco}) - $signed({2'b00, dco_previous});
-    assign sample           = (20'(difference_rings) <<< 8) + 20'(COEFF) * 20'(difference_dco);
+    assign cal_difference = cal_loaded - cal_idle;
+    assign cal_fault      = (cal_loaded < cal_idle) || (cal_difference < 9'(CAL_FLOOR));
+    assign cal_shifted    = {cal_remainder[10:0], cal_quotient[CAL_STEPS-1]};
+
+    // Restoring division of the constant numerator by the count difference.
+    // The fault bound keeps the quotient within CAL_STEPS bits, so the
+    // first remainder is below the divisor.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            cal_remainder <= '0;
+            cal_quotient  <= '0;
+        end else if (cycle == CAL_START) begin
+            cal_remainder <= 12'(CAL_NUMERATOR >> CAL_STEPS);
+            cal_quotient  <= CAL_STEPS'(CAL_NUMERATOR);
+        end else if (cycle > CAL_START && cycle <= CAL_LAST) begin
+            if (cal_shifted >= {3'b000, cal_difference}) begin
+                cal_remainder <= cal_shifted - {3'b000, cal_difference};
+                cal_quotient  <= {cal_quotient[CAL_STEPS-2:0], 1'b1};
+            end else begin
+                cal_remainder <= cal_shifted;
+                cal_quotient  <= {cal_quotient[CAL_STEPS-2:0], 1'b0};
+            end
+        end
+    end
+
+    assign coeff = 12'((13'(cal_quotient) + 13'd1) >> 1);
 
     // ------------------------------------------------------------------------
-    // Triangular window
+    // Noise-cancellation filter and triangular window
     // ------------------------------------------------------------------------
+    // Ring A's error bits speed the DCO, so the DCO's first difference is
+    // added with a positive coefficient. c is constant over the window, so
+    // the rings' and the DCO's weighted sums are kept apart and joined once
+    // c is known.
+    assign difference_rings = $signed({2'b00, count_a}) - $signed({2'b00, count_b});
+    assign difference_dco   = $signed({2'b00, count_dco}) - $signed({2'b00, dco_previous});
+
     assign in_window    = (cycle >= WINDOW_FIRST) && (cycle <= WINDOW_LAST);
     assign window_index = 7'(cycle - 8'(WINDOW_FIRST));
     assign weight       = window_index[6] ? 7'(7'd0 - window_index) : window_index + 7'd1;
@@ -150,7 +194,8 @@ module piatem_dsp #(
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             dco_previous <= 4'd0;
-            sum_d        <= '0;
+            sum_rings    <= '0;
+            sum_dco      <= '0;
             sum_nb       <= '0;
             total_a      <= '0;
             total_b      <= '0;
@@ -159,13 +204,16 @@ module piatem_dsp #(
                 dco_previous <= count_dco;
 
             if (in_window) begin
-                sum_d   <= sum_d + 32'(sample) * 32'($signed({1'b0, weight}));
-                sum_nb  <= sum_nb + 16'(count_b) * 16'(weight);
-                total_a <= total_a + 11'(count_a);
-                total_b <= total_b + 11'(count_b);
+                sum_rings <= sum_rings + 20'(difference_rings) * 20'($signed({1'b0, weight}));
+                sum_dco   <= sum_dco + 20'(difference_dco) * 20'($signed({1'b0, weight}));
+                sum_nb    <= sum_nb + 16'(count_b) * 16'(weight);
+                total_a   <= total_a + 11'(count_a);
+                total_b   <= total_b + 11'(count_b);
             end
         end
     end
+
+    assign sum_d = (32'(sum_rings) <<< 8) + 32'(sum_dco) * $signed({20'd0, coeff});
 
     // ------------------------------------------------------------------------
     // Restoring divider
@@ -176,7 +224,7 @@ module piatem_dsp #(
     // overflow before the first step, so the upper half of the dividend is
     // always below NB.
     assign magnitude = sum_d[31] ? 32'(-sum_d) : 32'(sum_d);
-    assign dividend  = 33'(magnitude) * 33'd48;
+    assign dividend  = 38'(magnitude) * 38'd48;
     assign shifted   = {remainder[15:0], quotient[15]};
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -189,7 +237,7 @@ module piatem_dsp #(
             remainder <= dividend[32:16];
             quotient  <= dividend[15:0];
             negative  <= sum_d[31];
-            overflow  <= dividend >= {1'b0, sum_nb, 16'd0};
+            overflow  <= dividend >= {6'd0, sum_nb, 16'd0};
         end else if (cycle > DIVIDE_LOAD && cycle <= DIVIDE_LAST) begin
             if (shifted >= {1'b0, sum_nb}) begin
                 remainder <= shifted - {1'b0, sum_nb};
@@ -204,27 +252,28 @@ module piatem_dsp #(
     // ------------------------------------------------------------------------
     // Code
     // ------------------------------------------------------------------------
-    // A dead ring or a missing bias reads as the hottest code, so the chip's
-    // foldback trips instead of seeing a cool die.
-    assign fault = (sum_nb == 16'd0)
-                 || (total_a < TOTAL_MIN) || (total_a > TOTAL_MAX)
-                 || (total_b < TOTAL_MIN) || (total_b > TOTAL_MAX);
+    // A reading out of range either way, a dead or runaway ring, a missing
+    // bias or a dead DCO reads as the hottest code, so the chip's foldback
+    // trips instead of seeing a cool die.
+    assign fault = (sum_nb == 16'd0) || cal_fault
+                 || (total_a < 11'(TOTAL_MIN)) || (total_a > 11'(TOTAL_MAX))
+                 || (total_b < 11'(TOTAL_MIN)) || (total_b > 11'(TOTAL_MAX));
 
     assign rounded     = (17'(quotient) + 17'd1) >> 1;
     assign code_raised = 13'd2048 + 13'(rounded);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            code <= 12'd0;
+            code <= 12'd4095;
             done <= 1'b0;
         end else if (cycle == FINISH) begin
             done <= 1'b1;
-            if (fault)
+            if (fault || overflow)
                 code <= 12'd4095;
             else if (negative)
-                code <= (overflow || rounded > 17'd2047) ? 12'd4095 : code_raised[11:0];
+                code <= (rounded > 17'd2047) ? 12'd4095 : code_raised[11:0];
             else
-                code <= (overflow || rounded > 17'd2048) ? 12'd0 : 12'(17'd2048 - rounded);
+                code <= (rounded > 17'd2048) ? 12'd4095 : 12'(17'd2048 - rounded);
         end
     end
 

@@ -5,7 +5,9 @@
 `timescale 1ns/1ps
 
 module piatem_logic #(
-    parameter int COEFF_Q8 = 256
+    parameter int CAL_UNITS  = 2,
+    parameter int CAL_WINDOW = 16,
+    parameter int IDLE_START = 24
 ) (
     input  logic [15:0] din_upper,
     input  logic [31:0] din_lower,
@@ -30,8 +32,6 @@ module piatem_logic #(
     logic        dsp_hold_rings;
     logic        dsp_done;
     logic [11:0] dsp_code;
-    logic [7:0]  cal_idle;
-    logic [7:0]  cal_loaded;
 
     logic        aen;
     logic        cal;
@@ -77,7 +77,9 @@ module piatem_logic #(
     );
 
     piatem_dsp #(
-        .COEFF_Q8 (COEFF_Q8)
+        .CAL_UNITS  (CAL_UNITS),
+        .CAL_WINDOW (CAL_WINDOW),
+        .IDLE_START (IDLE_START)
     ) dsp (
         .clk        (dsp_clk),
         .rst_n      (dsp_rst_n),
@@ -86,9 +88,7 @@ module piatem_logic #(
         .cal        (dsp_cal),
         .hold_rings (dsp_hold_rings),
         .done       (dsp_done),
-        .code       (dsp_code),
-        .cal_idle   (cal_idle),
-        .cal_loaded (cal_loaded)
+        .code       (dsp_code)
     );
 
 endmodule

@@ -8,7 +8,11 @@ module logic_known_tb;
 
     localparam real PERIOD      = 31.25;
     localparam int  TIMEOUT     = 400;
-    localparam int  WINDOW_HEAD = 50;
+    localparam int  WINDOW_HEAD = 59;
+    localparam int  CAL_UNITS   = 2;
+    localparam int  CAL_WINDOW  = 16;
+    localparam int  IDLE_HEAD   = 25;
+    localparam int  LOADED_HEAD = 42;
 
     // ------------------------------------------------------------------------
     // Stimulus and outputs
@@ -22,7 +26,6 @@ module logic_known_tb;
     logic [14:0] bits_dco   = '0;
     logic [44:0] y;
     logic [19:0] dout;
-    logic [19:0] dout_half;
 
     wire        aen       = dout[0];
     wire        den       = dout[1];
@@ -33,7 +36,6 @@ module logic_known_tb;
     wire        gclk      = dout[6];
     wire        done      = dout[7];
     wire [11:0] code      = dout[19:8];
-    wire [11:0] code_half = dout_half[19:8];
 
     assign y = {hold_d ? 15'd0 : bits_dco, hold_r ? 15'd0 : bits_b, hold_r ? 15'd0 : bits_a};
 
@@ -43,12 +45,6 @@ module logic_known_tb;
         .din_upper (din[47:32]),
         .din_lower (din[31:0]),
         .dout      (dout)
-    );
-
-    piatem_logic #(.COEFF_Q8(128)) dut_half (
-        .din_upper (din[47:32]),
-        .din_lower (din[31:0]),
-        .dout      (dout_half)
     );
 
     always begin
@@ -61,12 +57,13 @@ module logic_known_tb;
     // Analog core stand-in
     // ------------------------------------------------------------------------
     // Counts per analog clock interval are rational rates num/den, spread
-    // evenly, with an optional step on the DCO and extra DCO counts under cal.
+    // evenly, with an optional step on the DCO and extra DCO counts under
+    // cal. The calibration gives c = CAL_UNITS / cal_extra.
     int a_num = 4, a_den = 1;
     int b_num = 4, b_den = 1;
     int d_num = 15, d_den = 2;
     int step_at = 1000, step_size = 0;
-    int cal_extra = 4;
+    int cal_extra = CAL_UNITS;
     int interval = 0;
 
     function automatic int rate_count(input int m, input int num, input int den);
@@ -101,9 +98,26 @@ module logic_known_tb;
     // ------------------------------------------------------------------------
     // Reference code
     // ------------------------------------------------------------------------
-    function automatic int reference_code(input real coeff);
-        real d_sum, nb_sum, ratio, magnitude;
+    // c in Q8 as the datapath rounds it, from the counts of the calibration
+    // windows, or 0 for a DCO gain under a quarter count a unit and cycle.
+    function automatic int reference_coeff();
+        int idle, loaded, k;
+        idle = 0; loaded = 0;
+        for (k = 0; k < CAL_WINDOW; k++) begin
+            idle   = idle + dco_count(IDLE_HEAD + k);
+            loaded = loaded + dco_count(LOADED_HEAD + k) + cal_extra;
+        end
+        if (4 * (loaded - idle) < CAL_WINDOW * CAL_UNITS)
+            return 0;
+        return (512 * CAL_WINDOW * CAL_UNITS / (loaded - idle) + 1) / 2;
+    endfunction
+
+    function automatic int reference_code();
+        real d_sum, nb_sum, ratio, magnitude, coeff;
         int  total_a, total_b, weight, m, k, q;
+        if (reference_coeff() == 0)
+            return 4095;
+        coeff = reference_coeff() / 256.0;
         d_sum = 0.0; nb_sum = 0.0; total_a = 0; total_b = 0;
         for (k = 0; k < 128; k++) begin
             m      = WINDOW_HEAD + k;
@@ -114,14 +128,14 @@ module logic_known_tb;
             total_a = total_a + rate_count(m, a_num, a_den);
             total_b = total_b + rate_count(m, b_num, b_den);
         end
-        if (nb_sum == 0.0 || total_a < 256 || total_a > 768 || total_b < 256 || total_b > 768)
+        if (nb_sum == 0.0 || total_a < 128 || total_a > 1536 || total_b < 128 || total_b > 1536)
             return 4095;
         ratio     = d_sum / nb_sum;
         magnitude = (ratio < 0.0) ? -ratio : ratio;
         q         = $rtoi(6144.0 * magnitude + 0.5);
         if (ratio < 0.0)
             return (2048 + q > 4095) ? 4095 : 2048 + q;
-        return (q > 2048) ? 0 : 2048 - q;
+        return (q > 2048) ? 4095 : 2048 - q;
     endfunction
 
     // ------------------------------------------------------------------------
@@ -139,8 +153,8 @@ module logic_known_tb;
 
     // Any unknown output after the first nanosecond is a failure.
     int unknown_events = 0;
-    always @(dout or dout_half)
-        if ($time > 1 && (^dout === 1'bx || ^dout_half === 1'bx))
+    always @(dout)
+        if ($time > 1 && ^dout === 1'bx)
             unknown_events = unknown_events + 1;
 
     // A gated analog clock edge is allowed only while aen is asserted.
@@ -187,16 +201,37 @@ module logic_known_tb;
         latency = done ? cycles : -1;
     endtask
 
+    // Each known answer is converted twice, with the DCO's calibration
+    // giving c = 1 and c = 1/2.
     task automatic known_answer(input string name, input int expected, input int expected_half);
-        int latency, reference, reference_half;
-        reference      = reference_code(1.0);
-        reference_half = reference_code(0.5);
+        int latency, latency_half, result, result_half, reference, reference_half;
+        cal_extra = CAL_UNITS;
+        reference = reference_code();
         convert(latency);
-        report(name, latency > 0 && code == expected && code_half == expected_half
+        result = code;
+        finish_request();
+        cal_extra = 2 * CAL_UNITS;
+        reference_half = reference_code();
+        convert(latency_half);
+        result_half = code;
+        finish_request();
+        cal_extra = CAL_UNITS;
+        report(name, latency > 0 && latency_half > 0 && result == expected && result_half == expected_half
                      && reference == expected && reference_half == expected_half,
                $sformatf("code %0d/%0d expected %0d/%0d reference %0d/%0d",
-                         code, code_half, expected, expected_half, reference, reference_half));
+                         result, result_half, expected, expected_half, reference, reference_half));
+    endtask
+
+    task automatic calibrated_answer(input string name, input int extra, input int expected);
+        int latency, result, reference;
+        cal_extra = extra;
+        reference = reference_code();
+        convert(latency);
+        result = code;
         finish_request();
+        cal_extra = CAL_UNITS;
+        report(name, latency > 0 && result == expected && reference == expected,
+               $sformatf("code %0d expected %0d reference %0d", result, expected, reference));
     endtask
 
     // ------------------------------------------------------------------------
@@ -206,11 +241,12 @@ module logic_known_tb;
     realtime t_cal_rise, t_release;
 
     // The datapath is reset when CODE is stored, so its counts are read early.
-    int seen_idle = -1, seen_loaded = -1;
+    int seen_idle = -1, seen_loaded = -1, seen_coeff = -1;
     always @(posedge dut.dsp_clk)
         if (dut.dsp_rst_n && dut.dsp.cycle == 100) begin
             seen_idle   = dut.dsp.cal_idle;
             seen_loaded = dut.dsp.cal_loaded;
+            seen_coeff  = dut.dsp.coeff;
         end
 
     always @(posedge aen) t_aen_rise = $realtime;
@@ -232,10 +268,10 @@ module logic_known_tb;
         // reset from power-up
         rst_n = 1'b0;
         #5;
-        report("reset outputs defined", ^dout !== 1'bx && ^dout_half !== 1'bx,
+        report("reset outputs defined", ^dout !== 1'bx,
                $sformatf("dout %b", dout));
         report("reset values", aen == 0 && den == 0 && dsp_rst_n == 0 && cal == 0
-                               && hold_r == 1 && hold_d == 1 && gclk == 0 && done == 0 && code == 0,
+                               && hold_r == 1 && hold_d == 1 && gclk == 0 && done == 0 && code == 4095,
                $sformatf("aen %b den %b hold %b%b done %b code %0d", aen, den, hold_r, hold_d, done, code));
         wait_cycles(3);
         rst_n = 1'b1;
@@ -254,30 +290,30 @@ module logic_known_tb;
         cal_cycles      = cal_time / PERIOD;
         released_cycles = released_time / PERIOD;
         done_cycles     = (t_done - t_en) / PERIOD;
-        report("nominal code", done && code == reference_code(1.0)
+        report("nominal code", done && code == reference_code()
                                && code >= 1637 && code <= 1639,
-               $sformatf("code %0d reference %0d ideal 1638.4", code, reference_code(1.0)));
+               $sformatf("code %0d reference %0d ideal 1638.4", code, reference_code()));
         report("EN to aen", cycles_to_aen > 2.0 && cycles_to_aen <= 3.0,
                $sformatf("%0.2f cycles", cycles_to_aen));
-        report("aen width", aen_cycles > 177.9 && aen_cycles < 178.1,
+        report("aen width", aen_cycles > 186.9 && aen_cycles < 187.1,
                $sformatf("%0.2f cycles", aen_cycles));
-        report("cal width", cal_cycles > 15.9 && cal_cycles < 16.1,
+        report("cal width", cal_cycles > 16.9 && cal_cycles < 17.1,
                $sformatf("%0.2f cycles", cal_cycles));
-        report("rings released 16 + 130 cycles", released_cycles > 145.9 && released_cycles < 146.1,
+        report("rings released 130 cycles", released_cycles > 129.9 && released_cycles < 130.1,
                $sformatf("%0.2f cycles", released_cycles));
-        report("EN to DONE", done_cycles > 190.0 && done_cycles < 205.0,
+        report("EN to DONE", done_cycles > 209.0 && done_cycles < 210.0,
                $sformatf("%0.2f cycles", done_cycles));
         report("den held until CODE stored", t_den_fall >= t_done - 0.01 && t_den_fall <= t_done + 0.01,
                $sformatf("den fell %0.3f ns after DONE", t_den_fall - t_done));
-        report("calibration counts", seen_idle == 120 && seen_loaded == 184,
-               $sformatf("idle %0d loaded %0d expected 120 184", seen_idle, seen_loaded));
+        report("calibration counts", seen_idle == 120 && seen_loaded == 152 && seen_coeff == 256,
+               $sformatf("idle %0d loaded %0d c %0d expected 120 152 256", seen_idle, seen_loaded, seen_coeff));
         @(negedge clk);
         en = 1'b0;
         t_en = $realtime;
         wait (done === 1'b0);
         report("DONE falls after EN", ($realtime - t_en) / PERIOD <= 2.0,
                $sformatf("%0.2f cycles", ($realtime - t_en) / PERIOD));
-        report("CODE held after DONE", code == reference_code(1.0), $sformatf("code %0d", code));
+        report("CODE held after DONE", code == reference_code(), $sformatf("code %0d", code));
         wait_cycles(4);
 
         // known answers, rates as counts a cycle
@@ -291,18 +327,40 @@ module logic_known_tb;
         known_answer("NCF, DCO step -2 mid-window", 2095, 2072);
         set_rates(6, 1, 6, 1, 15, 2, 1000, 0);
         known_answer("equal rings at 6", 2048, 2048);
+        set_rates(4, 1, 3, 1, 15, 2, 1000, 0);
+        known_answer("top of range, A 4 B 3", 0, 0);
         set_rates(6, 1, 2, 1, 15, 2, 1000, 0);
-        known_answer("clamp low, A 6 B 2", 0, 0);
+        known_answer("above range, A 6 B 2", 4095, 4095);
         set_rates(5, 2, 6, 1, 15, 2, 1000, 0);
-        known_answer("clamp high, A 2.5 B 6", 4095, 4095);
+        known_answer("below range, A 2.5 B 6", 4095, 4095);
         set_rates(1, 1, 4, 1, 15, 2, 1000, 0);
         known_answer("ring A slow, A 1 B 4", 4095, 4095);
         set_rates(7, 1, 4, 1, 15, 2, 1000, 0);
         known_answer("ring A fast, A 7 B 4", 4095, 4095);
+        set_rates(13, 1, 4, 1, 15, 2, 1000, 0);
+        known_answer("ring A far faster, A 13 B 4", 4095, 4095);
         set_rates(4, 1, 13, 2, 15, 2, 1000, 0);
         known_answer("ring B fast, A 4 B 6.5", 4095, 4095);
         set_rates(4, 1, 0, 1, 15, 2, 1000, 0);
         known_answer("ring B dead, NB zero", 4095, 4095);
+
+        // counts rule, 1 to 12 counts a cycle
+        set_rates(12, 1, 12, 1, 15, 2, 1000, 0);
+        known_answer("equal rings at 12", 2048, 2048);
+        set_rates(1, 1, 1, 1, 15, 2, 1000, 0);
+        known_answer("equal rings at 1", 2048, 2048);
+        set_rates(25, 2, 25, 2, 15, 2, 1000, 0);
+        known_answer("equal rings at 12.5", 4095, 4095);
+        set_rates(7, 8, 7, 8, 15, 2, 1000, 0);
+        known_answer("equal rings at 0.875", 4095, 4095);
+
+        // calibration from the conversion's own counts
+        set_rates(4, 1, 4, 1, 7, 1, WINDOW_HEAD + 64, 2);
+        calibrated_answer("DCO gain 1.5, step +2", 3, 2016);
+        set_rates(4, 1, 4, 1, 7, 1, WINDOW_HEAD + 64, -2);
+        calibrated_answer("DCO gain 0.5, step -2", 1, 2143);
+        set_rates(5, 1, 4, 1, 15, 2, 1000, 0);
+        calibrated_answer("dead DCO", 0, 4095);
 
         // aborts in every phase
         set_rates(5, 1, 4, 1, 15, 2, 1000, 0);
@@ -311,7 +369,7 @@ module logic_known_tb;
         for (int phase = 0; phase < 4; phase++) begin
             int at_cycle;
             bit aen_low, quiet;
-            at_cycle = (phase == 0) ? 10 : (phase == 1) ? 40 : (phase == 2) ? 100 : 185;
+            at_cycle = (phase == 0) ? 10 : (phase == 1) ? 45 : (phase == 2) ? 100 : 195;
             previous = code;
             rises    = done_rises;
             @(negedge clk);
@@ -349,7 +407,7 @@ module logic_known_tb;
         wait_cycles(100);
         rst_n = 1'b0;
         #0.5;
-        report("reset mid-conversion", aen == 0 && den == 0 && code == 0 && done == 0
+        report("reset mid-conversion", aen == 0 && den == 0 && code == 4095 && done == 0
                                        && hold_r == 1 && hold_d == 1 && cal == 0 && gclk == 0,
                $sformatf("aen %b den %b code %0d done %b", aen, den, code, done));
         wait_cycles(5);
