@@ -10,7 +10,7 @@ VVP      := $(BUILD)/logic/piatem_logic.vvp
 CORNERS  := tt ss_cold ff_hot
 APT      := tcl tcllib make git gnuplot-nox
 
-.PHONY: all setup netlists logic lint test convert sensor wake powerdown char-vcro char-dco plots signoff pending clean
+.PHONY: all setup netlists logic lint test convert sensor powerdown char-vcro char-dco plots signoff pending clean
 
 all: logic lint
 
@@ -54,7 +54,7 @@ test: logic
 convert: logic
 	signoff sim $(CONFIG) converter --corner tt
 
-sensor wake powerdown:
+sensor powerdown:
 	signoff sim $(CONFIG) $@ --corner $(or $(CORNER),tt)
 
 char-vcro:

@@ -7,6 +7,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here lib spice.tcl]
 source [file join $here lib measure.tcl]
 source [file join $here lib core.tcl]
+source [file join $here lib wake.tcl]
 
 set header  [spice::setting HEADER]
 set netlist [spice::setting NETLIST]
@@ -18,15 +19,21 @@ set began [clock milliseconds]
 
 set period   31.25e-9
 set enable   100e-9
-set stop     6.60e-6
-# calibration loads that cal switches in the DCO, in units
-set cal_units 4
+set stop     6.90e-6
+
+# DCO calibration as the logic is built for it: cal units switched in
+# the DCO, window length in cycles and first idle interval after aen
+set cal_units  2
+set cal_window 16
+set idle_start 24
 
 # ------------------------------------------------------------------
 # Logic image
 # ------------------------------------------------------------------
 set rtl [lmap name {piatem_ctrl piatem_dsp piatem_logic} {file join $spice::root rtl $name.sv}]
-if {[catch {exec iverilog -g2012 -s piatem_logic -o [file join $folder piatem_logic.vvp] {*}$rtl 2>@1} message]} {
+set overrides [list -Ppiatem_logic.CAL_UNITS=$cal_units -Ppiatem_logic.CAL_WINDOW=$cal_window \
+    -Ppiatem_logic.IDLE_START=$idle_start]
+if {[catch {exec iverilog -g2012 -s piatem_logic {*}$overrides -o [file join $folder piatem_logic.vvp] {*}$rtl 2>@1} message]} {
     error "iverilog failed: $message"
 }
 
@@ -64,7 +71,13 @@ lappend lines \
     "xloadb  [core::bus yb] 0 input_load15" \
     "xloadd  [core::bus yd] 0 input_load15"
 
-set saves {v(aen) v(cal) v(hold_r) v(done) v(pa0) v(pb0) v(pd0) v(vref) i(vdd) i(vrefsrc)}
+# Ring and DCO frequencies come from the rings' own internal nodes,
+# whose edges the time steps resolve, never from the buffered phases.
+set nodes [dict create ring_a xvco.na0 ring_b xvco.nb0 dco xdco.n0]
+set saves {v(en) v(aen) v(cal) v(hold_r) v(done) v(vbe) v(vdiv) v(vref) i(vdd) i(vrefsrc)}
+dict for {name node} $nodes {
+    lappend saves v($node)
+}
 for {set bit 0} {$bit < 12} {incr bit} {
     lappend saves v(code$bit)
 }
@@ -88,11 +101,12 @@ lappend lines \
     ".tran 1n $stop" \
     ".control" \
     "run" \
+    "meas tran en_on   when v(en)=$edge rise=1" \
     "meas tran aen_on  when v(aen)=$edge rise=1" \
     "meas tran aen_off when v(aen)=$edge fall=1" \
     "meas tran cal_on  when v(cal)=$edge rise=1" \
     "meas tran cal_off when v(cal)=$edge fall=1" \
-    "meas tran release when v(hold_r)=$edge fall=2" \
+    "meas tran release when v(hold_r)=$edge fall=1" \
     "meas tran done_at when v(done)=$edge rise=1" \
     "let power = -(i(vdd) * $supply + i(vrefsrc) * v(vref)) * 1e6" \
     "meas tran power_all avg power from=$&aen_on to=$&aen_off"
@@ -110,9 +124,11 @@ for {set bit 0} {$bit < 12} {incr bit} {
 }
 lappend lines \
     "meas tran done_level find v(done) at=$final" \
-    "wrdata ring_a.txt v(pa0)" \
-    "wrdata ring_b.txt v(pb0)" \
-    "wrdata dco.txt v(pd0)" \
+    "wrdata vbe.txt v(vbe) v(vdiv)"
+dict for {name node} $nodes {
+    lappend lines "wrdata $name.txt v($node)"
+}
+lappend lines \
     ".endc" \
     ".end"
 spice::write [file join $folder converter.sp] $lines
@@ -128,8 +144,8 @@ if {$status} {
     error $text
 }
 
-set names {aen_on aen_off cal_on cal_off release done_at power_all done_level}
-lassign [measure::require $text $names] aen_on aen_off cal_on cal_off release done_at power_all done_level
+set names {en_on aen_on aen_off cal_on cal_off release done_at power_all done_level}
+lassign [measure::require $text $names] en_on aen_on aen_off cal_on cal_off release done_at power_all done_level
 if {$done_level < 0.7 * $supply} {
     error "DONE is not high at the end of the run"
 }
@@ -143,53 +159,63 @@ set code [measure::code_from_bits $bits $supply]
 # power-down at its close. The rings' frequencies are taken over exactly
 # that window, with the partial periods at its edges, because whole
 # periods from the first to the last edge inside it can leave out up to
-# a ring period at each end (design notes, code error of a conversion).
+# a ring period at each end.
 set window_start [expr {$release + 2 * $period}]
-set frequencies [dict create]
-foreach {name file} {a ring_a.txt b ring_b.txt d dco.txt} {
-    lassign [measure::read_wrdata [file join $folder $file]] times values
-    dict set frequencies $name [measure::crossings $times $values $edge rise]
+set edges [dict create]
+foreach name {ring_a ring_b dco} {
+    lassign [measure::read_wrdata [file join $folder $name.txt]] times values
+    set level [measure::midlevel $times $values $window_start $aen_off]
+    dict set edges $name [measure::crossings $times $values $level rise]
 }
-set fa [measure::window_frequency [dict get $frequencies a] $window_start $aen_off]
-set fb [measure::window_frequency [dict get $frequencies b] $window_start $aen_off]
+set fa [measure::window_frequency [dict get $edges ring_a] $window_start $aen_off]
+set fb [measure::window_frequency [dict get $edges ring_b] $window_start $aen_off]
 set ideal [measure::ideal_code $fa $fb]
+set reading [measure::reading $fa $fb]
 
-# DCO gain in the logic's own calibration windows: 16 idle cycles before
-# cal and the cal cycles after two settling cycles, from one DCO phase.
-# A slow DCO (5.9 MHz at ff_hot) can leave fewer than three of that
-# phase's edges in the 0.5 us idle window; that is reported, and the
-# rows' figures below do not depend on it.
-set dco_edges [dict get $frequencies d]
-set dco_first [lindex [lmap edge $dco_edges {expr {$edge > $aen_on ? $edge : [continue]}}] 0]
-if {[catch {
-    set dco_idle [measure::frequency $dco_edges [expr {$cal_on - 16 * $period}] $cal_on]
-    set dco_cal  [measure::frequency $dco_edges [expr {$cal_on + 2 * $period}] $cal_off]
-    set gain [measure::unit_gain $dco_idle $dco_cal $cal_units $period]
-} problem]} {
-    # only a window short of edges is reported; any other error stops the bench
-    if {![string match "fewer than three crossings*" $problem]} {
-        error $problem
-    }
-    set gain_text "converter measured gD: not measured in the calibration windows ($problem)"
-    set dco_text "DCO frequency not measured in the calibration windows"
-} else {
-    set gain_text [format "converter measured gD %.4f counts a unit and cycle, c for it %.4f" $gain [expr {1.0 / $gain}]]
-    set dco_text [format "DCO idle %.4f MHz, with cal %.4f MHz" [expr {$dco_idle / 1e6}] [expr {$dco_cal / 1e6}]]
+# Wake: VBE within 0.5 C of its mean over the window, and the reading
+# over eight-cycle windows within 0.5 C of its value over the window,
+# both from EN. The run's own reading over VBE - VDIV scales 0.5 C of
+# VBE into the reading.
+lassign [measure::read_wrdata [file join $folder vbe.txt] 0] times vbe_values
+lassign [measure::read_wrdata [file join $folder vbe.txt] 1] times vdiv_values
+set vbe  [measure::average $times $vbe_values $window_start $aen_off]
+set vdiv [measure::average $times $vdiv_values $window_start $aen_off]
+if {abs($vbe - $vdiv) < 0.01} {
+    error "VBE lies within 10 mV of VDIV, too close to scale the wake band"
 }
-if {$dco_first eq ""} {
-    set start_text "converter DCO: no rising edge after aen"
-} else {
-    set start_text [format "converter DCO first rising edge %.3f us after aen, calibration idle window from %.3f us" \
-        [expr {($dco_first - $aen_on) * 1e6}] [expr {($cal_on - 16 * $period - $aen_on) * 1e6}]]
-}
+set vbe_band [expr {0.5 * $measure::vbe_slope}]
+set vbe_time [measure::settle_time $times $vbe_values $vbe $vbe_band $en_on]
+set reading_band [expr {abs($vbe_band * $reading / ($vbe - $vdiv))}]
+set windows [measure::reading_windows [dict get $edges ring_a] [dict get $edges ring_b] \
+    $en_on $aen_off [expr {8 * $period}]]
+set reading_time [expr {[measure::valid_time $windows $reading $reading_band] - $en_on}]
+set valid [expr {max($vbe_time, $reading_time)}]
+
+# DCO: start against its period in the calibration's idle window, and
+# its unit gain from the idle and loaded windows, which the logic
+# places on either side of the rise of cal.
+set dco_edges [dict get $edges dco]
+set idle_from [expr {$cal_on - $cal_window * $period}]
+set loaded_from [expr {$cal_on + $period}]
+set dco_started [measure::dco_start $dco_edges $idle_from $cal_on $aen_on $cal_on 0.01]
+set dco_start [expr {$dco_started - $en_on}]
+set dco_idle [expr {([measure::phase_at $dco_edges $cal_on] - [measure::phase_at $dco_edges $idle_from]) \
+    / ($cal_on - $idle_from)}]
+set dco_cal [expr {([measure::phase_at $dco_edges $cal_off] - [measure::phase_at $dco_edges $loaded_from]) \
+    / ($cal_off - $loaded_from)}]
+set gain [measure::unit_gain $dco_idle $dco_cal $cal_units $period]
 
 # ------------------------------------------------------------------
 # Report
 # ------------------------------------------------------------------
-puts [format "converter fa %.5f MHz, fb %.5f MHz, %s" [expr {$fa / 1e6}] [expr {$fb / 1e6}] $dco_text]
-puts $start_text
-puts $gain_text
-puts [format "converter code %d, ideal %.2f, DONE at %.3f us after EN" $code $ideal [expr {($done_at - $enable) * 1e6}]]
+puts [format "converter fa %.5f MHz, fb %.5f MHz, reading %.6f, VBE %.5f V, VDIV %.5f V" \
+    [expr {$fa / 1e6}] [expr {$fb / 1e6}] $reading $vbe $vdiv]
+puts [format "converter DCO idle %.4f MHz, with cal %.4f MHz, measured gD %.4f counts a unit and cycle, c for it %.4f" \
+    [expr {$dco_idle / 1e6}] [expr {$dco_cal / 1e6}] $gain [expr {1.0 / $gain}]]
+puts [format "converter wake from EN: VBE %.3f us, reading %.3f us (band %.2e), DCO %.3f us, idle window from %.3f us" \
+    [expr {$vbe_time * 1e6}] [expr {$reading_time * 1e6}] $reading_band [expr {$dco_start * 1e6}] \
+    [expr {($idle_from - $en_on) * 1e6}]]
+puts [format "converter code %d, ideal %.2f, DONE at %.3f us after EN" $code $ideal [expr {($done_at - $en_on) * 1e6}]]
 foreach block $core::blocks {
     puts [format "converter power %-10s %8.2f uW" $block [lindex [measure::require $text power_$block] 0]]
 }
@@ -197,3 +223,5 @@ puts [format "converter power total      %8.2f uW over %.3f us with aen high" $p
 puts [format "converter run time %.1f min" [expr {([clock milliseconds] - $began) / 60000.0}]]
 puts [format "code_error_lsb = %.3f" [measure::code_error $code $ideal]]
 puts [format "power_uw = %.3f" $power_all]
+puts [format "valid_us = %.4f" [expr {$valid * 1e6}]]
+puts [format "dco_start_us = %.4f" [expr {$dco_start * 1e6}]]

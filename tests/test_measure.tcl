@@ -223,9 +223,10 @@ check ideal_code_rises_when_ring_a_slows {
     near [measure::ideal_code 4.1e6 4.0e6] [expr {2048 - 6144 * 0.025}] 1e-6
 }
 
-check ideal_code_clamps {
-    equal [measure::ideal_code 8.0e6 4.0e6] 0.0
+check ideal_code_out_of_range_is_hottest {
+    equal [measure::ideal_code 8.0e6 4.0e6] 4095.0
     equal [measure::ideal_code 1.0e6 4.0e6] 4095.0
+    near [measure::ideal_code 5.0e6 3.75e6] 0.0 1e-9
 }
 
 check code_from_bits_msb_first {

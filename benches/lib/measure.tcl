@@ -312,12 +312,16 @@ proc measure::supply_shift {line readings} {
 # Code
 # ------------------------------------------------------------------
 
-# The code the converter must give for the rings' own frequencies.
+# The code the converter must give for the rings' own frequencies. A
+# reading out of range either way gives 4095, the hottest code.
 proc measure::ideal_code {frequency_a frequency_b} {
     variable scale
     variable mid_code
     set code [expr {$mid_code - $scale * [reading $frequency_a $frequency_b]}]
-    return [expr {min(4095.0, max(0.0, $code))}]
+    if {$code < 0.0 || $code > 4095.0} {
+        return 4095.0
+    }
+    return $code
 }
 
 # CODE from its bit voltages, most significant first, against half the supply.
