@@ -23,9 +23,12 @@ check powerdown_deck_is_current {
     }
 }
 
-check core_has_45_counters {
-    set count [regexp -all -line {^xc\S+ .* errcnt$} [core::subckt]]
-    equal $count 45
+check core_has_30_error_counters_and_15_dco_counters {
+    equal [regexp -all -line {^xc\S+ .* errcnt$} [core::subckt]] 30
+    equal [regexp -all -line {^xc\S+ .* dcocnt$} [core::subckt]] 15
+    if {![regexp -line {^xcd14 +vcnt vss clk clkb hold_d pd14 +yd14 +dcocnt$} [core::subckt]]} {
+        error "the last DCO counter is not a dcocnt on pd14"
+    }
 }
 
 check ring_a_bits_reach_dco_speed_inputs {
