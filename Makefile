@@ -10,7 +10,7 @@ VVP      := $(BUILD)/logic/piatem_logic.vvp
 CORNERS  := tt ss_cold ff_hot
 APT      := tcl tcllib make git gnuplot-nox
 
-.PHONY: all setup netlists logic lint test convert sensor wake powerdown char-vcro char-dco plots signoff pending clean
+.PHONY: all setup netlists logic lint test convert sensor wake powerdown char-vcro char-dco plots layout layout-check layout-plot signoff pending clean
 
 all: logic lint
 
@@ -69,6 +69,24 @@ RUN  ?= build/signoff/piatem
 CHAR ?= build/charvcro-tt
 plots:
 	tclsh scripts/plots.tcl $(RUN) $(CHAR)
+
+# ------------------------------------------------------------------
+# Drawn ring pair
+# ------------------------------------------------------------------
+MAGIC  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT := $(BUILD)/layout
+DRAWN  := vcro_cell vcro_pair
+
+# LVS refuses the estimated wire capacitors that the drawn cells'
+# schematics still carry, so it reads copies without them.
+layout:
+	$(MAGIC) layout/vcro_pair.tcl > $(LAYOUT).log 2>&1 || { tail -20 $(LAYOUT).log; exit 1; }
+	@mkdir -p $(LAYOUT)/schematic
+	@for cell in $(DRAWN); do sed '/^C/d' cells/$$cell.spice > $(LAYOUT)/schematic/$$cell.spice; done
+	@cp cells/vrail.spice $(LAYOUT)/schematic/
+
+layout-check: layout
+	signoff run signoff/vcro_pair.toml --only drc,lvs -D schematics=$(LAYOUT)/schematic
 
 signoff: all
 	signoff run $(CONFIG)
