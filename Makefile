@@ -80,7 +80,9 @@ DRAWN  := vcro_cell vcro_pair
 # LVS refuses the estimated wire capacitors that the drawn cells'
 # schematics still carry, so it reads copies without them.
 layout:
-	$(MAGIC) layout/vcro_pair.tcl > $(LAYOUT).log 2>&1 || { tail -20 $(LAYOUT).log; exit 1; }
+	@rm -f $(LAYOUT)/vcro_pair.gds
+	$(MAGIC) layout/vcro_pair.tcl < /dev/null > $(LAYOUT).log 2>&1
+	@test -f $(LAYOUT)/vcro_pair.gds || { tail -20 $(LAYOUT).log; exit 1; }
 	@mkdir -p $(LAYOUT)/schematic
 	@for cell in $(DRAWN); do sed '/^C/d' cells/$$cell.spice > $(LAYOUT)/schematic/$$cell.spice; done
 	@cp cells/vrail.spice $(LAYOUT)/schematic/

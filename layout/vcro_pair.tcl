@@ -59,9 +59,6 @@ set band_pitch      0.7
 
 set root   [file dirname [file dirname [file normalize [info script]]]]
 set output [file join $root build layout]
-if {[info exists env(LAYOUT_DIR)]} {
-    set output [file normalize $env(LAYOUT_DIR)]
-}
 file mkdir $output
 cd $output
 
@@ -125,7 +122,7 @@ proc label_at {name layer x y {port 0}} {
 # Kit devices
 # ==========================================================================
 
-# Rectangles of one layer in a generated device cell, in um about its centre
+# Rectangles of some layers in a generated device cell, in um about its centre
 proc device_rects {cell layers} {
     global scale
     writeall force $cell
@@ -145,20 +142,27 @@ proc device_rects {cell layers} {
     return $rects
 }
 
-# Place a kit device with its centre at x y and return its geometry:
-# bounding box, then the contact rectangles that matter for wiring.
-proc place_device {name generator parameters x y} {
+# Place a kit device and return its cell and bounding box. Its centre is at
+# x y, or its left edge at x (anchor left) or its bottom at y (anchor bottom).
+# Generated cells are symmetric about their origin.
+proc place_device {name generator parameters x y {anchor centre}} {
+    global scale
     box values 0 0 0 0
     magic::gencell sky130::$generator $name {*}$parameters
     select cell $name
     lassign [box values] x1 y1 x2 y2
-    set half_width  [expr {($x2 - $x1) / 2}]
-    set half_height [expr {($y2 - $y1) / 2}]
-    move to [expr {[internal $x] - $half_width}] [expr {[internal $y] - $half_height}]
+    set half_width  [expr {($x2 - $x1) / (2.0 * $scale)}]
+    set half_height [expr {($y2 - $y1) / (2.0 * $scale)}]
+    if {$anchor eq "left"} {
+        set x [expr {$x + $half_width}]
+    } elseif {$anchor eq "bottom"} {
+        set y [expr {$y + $half_height}]
+    }
+    move to [internal [expr {$x - $half_width}]] [internal [expr {$y - $half_height}]]
     select clear
     return [list [instance list celldef $name] \
-        [expr {$x - $half_width / 200.0}] [expr {$y - $half_height / 200.0}] \
-        [expr {$x + $half_width / 200.0}] [expr {$y + $half_height / 200.0}]]
+        [expr {$x - $half_width}] [expr {$y - $half_height}] \
+        [expr {$x + $half_width}] [expr {$y + $half_height}]]
 }
 
 # Contacts of a one-finger MOSFET: left and right diffusion, gate, body tap
@@ -201,8 +205,8 @@ proc stripe {tracks net x y} {
     via2_at $track $y
 }
 
-# Magic cannot stack via1 on a device's own mcon, so the via sits beside
-# the contact on a short metal1 bridge
+# Magic breaks up an mcon that a via1 is painted over, so the via sits
+# beside the contact on a short metal1 bridge
 proc offset_stripe {tracks net x y dx dy} {
     set vx [expr {$x + $dx}]
     set vy [expr {$y + $dy}]
@@ -230,14 +234,9 @@ proc build_column {cell devices tracks width} {
         set previous_body $body
 
         # Place above the terminals' stripes
-        set probe [place_device $name sky130_fd_pr__$model $parameters -100 -100]
-        lassign $probe device x1 y1 x2 y2
-        set half_height [expr {($y2 - $y1) / 2.0}]
-        set centre_y [expr {$y + 1.6 + $half_height}]
-        select cell $name
-        delete
-        set placed [place_device $name sky130_fd_pr__$model $parameters $centre_x $centre_y]
+        set placed [place_device $name sky130_fd_pr__$model $parameters $centre_x [expr {$y + 1.6}] bottom]
         lassign $placed device x1 y1 x2 y2
+        set centre_y [expr {($y1 + $y2) / 2.0}]
         if {$type eq "p"} {
             lappend wells [list $body $x1 $y1 $x2 $y2]
         }
@@ -253,9 +252,10 @@ proc build_column {cell devices tracks width} {
             stripe $tracks $net $x $level
         }
 
-        # Gate and body
+        # Gate above its contact
         lassign [centre $gate_rect] gx gy
         offset_stripe $tracks $gate [expr {$centre_x + $gx}] [expr {$centre_y + $gy}] 0 0.4
+
         # Body from the low end of the left tap, clear of a short gate's contact
         lassign $tap tx1 ty1 tx2 ty2
         set bx [expr {$centre_x + ($tx1 + $tx2) / 2.0}]
@@ -370,21 +370,16 @@ proc build_resistors {x0 y0} {
         lassign [dict get $segment_info $name] w length nets
         set generator [resistor_variant $w]
         set instance ${name}_$index
-        set probe [place_device $instance $generator [list w $w l $length guard 1] -200 -200]
-        lassign $probe device px1 py1 px2 py2
-        select cell $instance
-        delete
-        set half_width [expr {($px2 - $px1) / 2.0}]
-        set centre_x [expr {$x + $half_width}]
-        place_device $instance $generator [list w $w l $length guard 1] $centre_x $y0
+        set placed [place_device $instance $generator [list w $w l $length guard 1] $x $y0 left]
+        lassign $placed device px1 py1 px2 py2
+        set centre_x [expr {($px1 + $px2) / 2.0}]
         set contacts [lsort -real -index 1 [device_rects $device xpolycontact]]
         lassign [centre [lindex $contacts 0]] bx by
         lassign [centre [lindex $contacts end]] tx ty
         set segment [dict get $used $name]
         dict set used $name [expr {$segment + 1}]
-        lappend ends [list $name $segment [expr {$centre_x + $bx}] [expr {$y0 + $by}] \
-            [expr {$y0 + $ty}] [lindex [lindex $contacts 0] 3] [lindex [lindex $contacts end] 1]]
-        set x [expr {$x + 2 * $half_width + $resistor_gap}]
+        lappend ends [list $name $segment [expr {$centre_x + $bx}] [expr {$y0 + $by}] [expr {$y0 + $ty}]]
+        set x [expr {$px2 + $resistor_gap}]
         incr index
     }
     set right [expr {$x - $resistor_gap}]
@@ -395,7 +390,7 @@ proc build_resistors {x0 y0} {
     set bottom_nets {}
     set pins {}
     foreach end $ends {
-        lassign $end name segment x bottom_y top_y bottom_edge top_edge
+        lassign $end name segment x bottom_y top_y
         lassign [lindex [dict get $segment_info $name] 2] first last
         set segments [llength [lsearch -all -exact $order $name]]
         set lower_node [expr {$segment % 2 ? $segment : $segment + 1}]
@@ -408,8 +403,7 @@ proc build_resistors {x0 y0} {
             } else {
                 set net ${name}_joint$node
             }
-            lappend pins [list $net $side $x [expr {$side eq "top" ? $top_y : $bottom_y}] \
-                [expr {$side eq "top" ? $top_edge : $bottom_edge}]]
+            lappend pins [list $net $x [expr {$side eq "top" ? $top_y : $bottom_y}]]
             if {$side eq "top" && $net ni $top_nets} {
                 lappend top_nets $net
             }
@@ -426,7 +420,7 @@ proc build_resistors {x0 y0} {
     set top_edge -1e9
     set bottom_edge 1e9
     foreach end $ends {
-        lassign $end name segment x by ty be te
+        lassign $end name segment x by ty
         set top_edge [expr {max($top_edge, $ty)}]
         set bottom_edge [expr {min($bottom_edge, $by)}]
     }
@@ -442,7 +436,7 @@ proc build_resistors {x0 y0} {
         incr k
     }
     foreach pin $pins {
-        lassign $pin net side x y edge
+        lassign $pin net x y
         set band [dict get $bands $net y]
         paint_rect m1 [expr {$x - 0.125}] [expr {min($y, $band)}] [expr {$x + 0.125}] [expr {max($y, $band)}]
         via1_at $x $band
