@@ -90,6 +90,9 @@ layout:
 layout-check: layout
 	signoff run signoff/vcro_pair.toml --only drc,lvs -D schematics=$(LAYOUT)/schematic
 
+layout-plot: layout
+	klayout -zz -r layout/vcro_pair_plot.py -rd gds=$(LAYOUT)/vcro_pair.gds -rd png=doc/plots/vcro_pair_layout.png
+
 signoff: all
 	signoff run $(CONFIG)
 

@@ -1,8 +1,6 @@
 # ==========================================================================
 # vcro_pair_plot.py   PNG of the drawn ring pair for the datasheet
 # ==========================================================================
-# Run as: klayout -zz -r layout/vcro_pair_plot.py -rd gds=GDS -rd png=PNG
-
 import os
 
 import pya
