@@ -3,25 +3,26 @@
 # ==========================================================================
 
 # ---- cell devices ------------------------------------------------------------
-# One row per device of a delay cell slice, bottom to top, with its nets in
-# the order drain gate source body. MC is the slice's phase clamp, which the
-# schematic holds in vcro_pair.
+# One row per device of a delay cell slice, from the far end to the ring's
+# channel, with its nets in the order drain gate source body. The ring
+# node devices sit next to the channel to keep the in, pin and out tracks
+# short. MC is the slice's phase clamp, which the schematic holds in vcro_pair.
 set cell_devices {
-    MC   nfet_01v8      0.42  0.15  {ph   aenb vss vss}
-    MN1  nfet_01v8_lvt  0.42  4     {out  in   vss vss}
-    MN2  nfet_01v8_lvt  0.42  4     {out  pin  vss vss}
-    MN3  nfet_01v8_lvt  0.42  1     {xb   out  vss vss}
-    MN7  nfet_01v8_lvt  0.42  1     {x    xb   vss vss}
-    MN4  nfet_01v8_lvt  2     0.15  {la   x    vss vss}
-    MN5  nfet_01v8_lvt  2     0.15  {lb   xb   vss vss}
-    MN6  nfet_01v8      0.42  0.15  {ph   la   vss vss}
-    MP1  pfet_01v8_lvt  0.84  4     {out  in   vs  vs}
-    MP2  pfet_01v8_lvt  0.84  4     {out  pin  vs  vs}
-    MP3  pfet_01v8_lvt  0.42  1     {xb   out  vs  vs}
-    MP7  pfet_01v8_lvt  0.84  1     {x    xb   vs  vs}
     MP4  pfet_01v8      0.42  1     {la   lb   vdd vdd}
     MP5  pfet_01v8      0.42  1     {lb   la   vdd vdd}
     MP6  pfet_01v8      0.84  0.15  {ph   la   vdd vdd}
+    MN4  nfet_01v8_lvt  2     0.15  {la   x    vss vss}
+    MN5  nfet_01v8_lvt  2     0.15  {lb   xb   vss vss}
+    MN6  nfet_01v8      0.42  0.15  {ph   la   vss vss}
+    MN7  nfet_01v8_lvt  0.42  1     {x    xb   vss vss}
+    MC   nfet_01v8      0.42  0.15  {ph   aenb vss vss}
+    MP7  pfet_01v8_lvt  0.84  1     {x    xb   vs  vs}
+    MP3  pfet_01v8_lvt  0.42  1     {xb   out  vs  vs}
+    MP1  pfet_01v8_lvt  0.84  4     {out  in   vs  vs}
+    MP2  pfet_01v8_lvt  0.84  4     {out  pin  vs  vs}
+    MN3  nfet_01v8_lvt  0.42  1     {xb   out  vss vss}
+    MN1  nfet_01v8_lvt  0.42  4     {out  in   vss vss}
+    MN2  nfet_01v8_lvt  0.42  4     {out  pin  vss vss}
 }
 
 # ---- shared devices ----------------------------------------------------------
@@ -52,7 +53,7 @@ set column_external {vss vs vdd aenb in pin out ph}
 set column_width    10.4
 set device_gap      1.8
 set well_gap        3.0
-set channel_pitch   1.0
+set channel_pitch   1.4
 set channel_offset  2.0
 set resistor_gap    1.0
 set band_pitch      0.7
@@ -200,6 +201,7 @@ proc track_x {tracks net} {
 
 proc stripe {tracks net x y} {
     set track [track_x $tracks $net]
+    lappend ::track_levels($net) $y
     via1_at $x $y
     wire m2 0.38 [expr {min($x, $track) - 0.14}] $y [expr {max($x, $track) + 0.14}] $y
     via2_at $track $y
@@ -215,8 +217,11 @@ proc offset_stripe {tracks net x y dx dy} {
     stripe $tracks $net $vx $vy
 }
 
-proc build_column {cell devices tracks width} {
+# Tracks span their own vias, and those in reach run on to the top edge
+# (the channel side) or, with reach all, over the whole height.
+proc build_column {cell devices tracks width reach} {
     global device_gap well_gap
+    array unset ::track_levels
     load $cell
     set centre_x [expr {$width / 2.0}]
     set y 0.0
@@ -282,10 +287,18 @@ proc build_column {cell devices tracks width} {
         paint_rect nwell {*}$box
     }
 
-    # Tracks over the whole column
+    # Tracks
     set height $y
     foreach net $tracks {
-        wire m3 0.42 [track_x $tracks $net] 0 [track_x $tracks $net] $height
+        set low  [expr {[tcl::mathfunc::min {*}$::track_levels($net)] - 0.19}]
+        set high [expr {[tcl::mathfunc::max {*}$::track_levels($net)] + 0.19}]
+        if {$reach eq "all"} {
+            set low 0
+        }
+        if {$reach eq "all" || $net in $reach} {
+            set high $height
+        }
+        wire m3 0.42 [track_x $tracks $net] $low [track_x $tracks $net] $high
     }
     save $cell
     select top cell
@@ -510,10 +523,10 @@ proc assign_ring_tracks {nets} {
 # ==========================================================================
 
 # ---- cell slice and shared devices ------------------------------------------
-set slice_height  [build_column vcro_slice $cell_devices $column_tracks $column_width]
+set slice_height  [build_column vcro_slice $cell_devices $column_tracks $column_width $column_external]
 set shared_tracks {vss vdd vdb aen aenb}
 set shared_width  [expr {[llength $shared_tracks] * $track_pitch + 6.0}]
-set shared_height [build_column vcro_shared $shared_devices $shared_tracks $shared_width]
+set shared_height [build_column vcro_shared $shared_devices $shared_tracks $shared_width all]
 
 load vcro_pair
 set ring_tracks [assign_ring_tracks [ring_nets]]
