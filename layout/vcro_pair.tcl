@@ -2,7 +2,7 @@
 # vcro_pair.tcl   Magic layout of the matched VCRO ring pair
 # ==========================================================================
 
-# ---- cell devices ------------------------------------------------------------
+# ---- cell devices --------------------------------------------------------
 # One row per device of a delay cell slice, from the far end to the ring's
 # channel, with its nets in the order drain gate source body. The ring
 # node devices sit next to the channel to keep the in, pin and out tracks
@@ -25,14 +25,14 @@ set cell_devices {
     MN2  nfet_01v8_lvt  0.42  4     {out  pin  vss vss}
 }
 
-# ---- shared devices ----------------------------------------------------------
+# ---- shared devices ------------------------------------------------------
 set shared_devices {
     MNI  nfet_01v8      0.42  0.15  {aenb aen  vss vss}
     MPI  pfet_01v8      0.84  0.15  {aenb aen  vdd vdd}
     MPH  pfet_01v8_hvt  4     0.15  {vdb  aenb vdd vdd}
 }
 
-# ---- steering resistors ------------------------------------------------------
+# ---- steering resistors --------------------------------------------------
 # Each resistor is split into an even number of series segments, half on
 # each side of the row's centre. Every segment adds two contact heads
 # (about 0.7 kohm at w=0.35), so keep the counts low.
@@ -45,7 +45,7 @@ set resistors {
 }
 set resistor_pairs {{R1A R1B} {R2A R2B}}
 
-# ---- floor plan --------------------------------------------------------------
+# ---- floor plan ----------------------------------------------------------
 set stages          15
 set track_pitch     0.8
 set column_tracks   {vss vs vdd aenb in pin out ph x xb la lb}
@@ -473,7 +473,7 @@ proc build_resistors {x0 y0} {
 # Ring wiring
 # ==========================================================================
 
-# Columns that each ring node visits: its own output, the next cell's input
+# Cells that each ring node reaches: its own output, the next cell's input
 # and the pre-charge input three cells on
 proc ring_nets {} {
     global stages
@@ -522,7 +522,7 @@ proc assign_ring_tracks {nets} {
 # Build
 # ==========================================================================
 
-# ---- cell slice and shared devices ------------------------------------------
+# ---- cell slice and shared devices ---------------------------------------
 set slice_height  [build_column vcro_slice $cell_devices $column_tracks $column_width $column_external]
 set shared_tracks {vss vdd vdb aen aenb}
 set shared_width  [expr {[llength $shared_tracks] * $track_pitch + 6.0}]
@@ -549,16 +549,22 @@ proc channel_y {ring net} {
 set channel_top    [expr {[channel_y a ring[expr {$ring_count - 1}]] + $channel_offset}]
 set channel_bottom [expr {[channel_y b ring[expr {$ring_count - 1}]] - $channel_offset}]
 
-# ---- shared block and resistor row, left of the array ------------------------
+# ---- shared block and resistor row, left of the array --------------------
 set left_x -60.0
 set shared_y0 [expr {($slice_height - $shared_height) / 2.0}]
 place_cell vcro_shared shared $left_x $shared_y0
 
 lassign [build_resistors [expr {$left_x + $shared_width + 4.0}] [expr {$slice_height / 2.0}]] resistor_right bands
+dict for {net band} $bands {
+    set y [dict get $band y]
+    if {$y < 0 || $y > $slice_height} {
+        error "resistor row is taller than the slices: lengthen them or add segments"
+    }
+}
 set array_x0 [expr {ceil($resistor_right + 6.0)}]
 set array_x1 [expr {$array_x0 + 2 * $stages * $column_width}]
 
-# ---- interleaved slices ----------------------------------------------------------
+# ---- interleaved slices --------------------------------------------------
 # Columns run A0 B0 A1 B1 ..., and ring B's slices are flipped so that
 # their wiring leaves the array on the opposite side from ring A's.
 proc column_x {ring stage} {
@@ -576,7 +582,7 @@ for {set k 0} {$k < $stages} {incr k} {
     }
 }
 
-# ---- channels ---------------------------------------------------------------------
+# ---- channels ------------------------------------------------------------
 foreach ring {a b} {
     foreach net [lrange $channel_nets 0 3] {
         wire m4 0.4 $left_x [channel_y $ring $net] $array_x1 [channel_y $ring $net]
@@ -661,7 +667,7 @@ foreach net {vin_a vin_b vr} {
     label_at $net m2 [dict get $band x2] [dict get $band y] 1
 }
 
-# ---- output ---------------------------------------------------------------------------
+# ---- output --------------------------------------------------------------
 save vcro_pair
 gds write vcro_pair.gds
 puts "vcro_pair: [format %.1f [expr {($array_x1 - $left_x)}]] x [format %.1f [expr {$channel_top - $channel_bottom}]] um"
