@@ -48,12 +48,15 @@ set resistor_pairs {{R1A R1B} {R2A R2B}}
 # ---- floor plan ----------------------------------------------------------
 set stages          15
 set track_pitch     0.8
-set column_tracks   {vss vs vdd aenb in pin out ph x xb la lb}
+# Ring node tracks keep an empty slot on each side, because their wiring
+# capacitance slowed the extracted ring by 40 % with all slots filled.
+set column_tracks   {vss vs vdd aenb ph - in - pin - out - x xb la lb}
 set column_external {vss vs vdd aenb in pin out ph}
-set column_width    10.4
+set column_width    13.6
 set device_gap      1.8
 set well_gap        3.0
 set channel_pitch   1.4
+set ring_pitch      2.0
 set channel_offset  2.0
 set resistor_gap    1.0
 set band_pitch      0.7
@@ -289,7 +292,7 @@ proc build_column {cell devices tracks width reach} {
 
     # Tracks
     set height $y
-    foreach net $tracks {
+    foreach net [lsearch -all -inline -not -exact $tracks -] {
         set low  [expr {[tcl::mathfunc::min {*}$::track_levels($net)] - 0.19}]
         set high [expr {[tcl::mathfunc::max {*}$::track_levels($net)] + 0.19}]
         if {$reach eq "all"} {
@@ -539,12 +542,15 @@ for {set t 0} {$t < $ring_count} {incr t} {
     lappend channel_nets ring$t
 }
 proc channel_y {ring net} {
-    global channel_nets channel_pitch channel_offset slice_height
+    global channel_nets channel_pitch ring_pitch channel_offset slice_height
     set index [lsearch -exact $channel_nets $net]
+    set supplies [expr {min($index, 4)}]
+    set rings    [expr {max($index - 4, 0)}]
+    set distance [expr {$channel_offset + $supplies * $channel_pitch + $rings * $ring_pitch}]
     if {$ring eq "a"} {
-        return [expr {$slice_height + $channel_offset + $index * $channel_pitch}]
+        return [expr {$slice_height + $distance}]
     }
-    return [expr {-$channel_offset - $index * $channel_pitch}]
+    return [expr {-$distance}]
 }
 set channel_top    [expr {[channel_y a ring[expr {$ring_count - 1}]] + $channel_offset}]
 set channel_bottom [expr {[channel_y b ring[expr {$ring_count - 1}]] - $channel_offset}]
