@@ -85,7 +85,6 @@ layout:
 	@test -f $(LAYOUT)/vcro_pair.gds || { tail -20 $(LAYOUT).log; exit 1; }
 	@mkdir -p $(LAYOUT)/schematic
 	@for cell in $(DRAWN); do sed '/^C/d' cells/$$cell.spice > $(LAYOUT)/schematic/$$cell.spice; done
-	@cp cells/vrail.spice $(LAYOUT)/schematic/
 
 layout-check: layout
 	signoff run signoff/vcro_pair.toml --only drc,lvs -D schematics=$(LAYOUT)/schematic

@@ -3,17 +3,18 @@
 * resistance, so (fA - fB) / fB over 50 mV is the pair's reading gain.
 
 * ---- supplies and inputs -----------------------------------------------------
+* The rail is the Thevenin equivalent of vrail at the pair's load, given
+* for each corner in the configuration.
 vdd    vdd    0      {vdd}
 ven    aen    0      pulse(0 {vdd} 20n 0.2n 0.2n 1 2)
-vrs    vrefs  0      {vref}
-rref   vrefs  vref   500
+vrail  vrs    0      {vr_source}
+rrail  vrs    vr     {vr_resistance}
 vsa    sa     0      0.752
 rsa    sa     vin_a  1.6k
 vsb    sb     0      0.702
 rsb    sb     vin_b  14.6k
 
-* ---- rail and ring pair ------------------------------------------------------
-XVR    vdd 0 aen vref vr vrail
+* ---- ring pair ---------------------------------------------------------------
 XP     vr vdd 0 aen vin_a vin_b pa0 pa1 pa2 pa3 pa4 pa5 pa6 pa7 pa8 pa9 pa10 pa11 pa12 pa13 pa14
 +      pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 pb8 pb9 pb10 pb11 pb12 pb13 pb14 vcro_pair
 
