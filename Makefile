@@ -80,10 +80,10 @@ DRAWN  := vcro_cell vcro_pair
 # LVS refuses the estimated wire capacitors that the drawn cells'
 # schematics still carry, so it reads copies without them.
 layout:
-	@rm -f $(LAYOUT)/vcro_pair.gds
+	@mkdir -p $(LAYOUT) && rm -f $(LAYOUT)/vcro_pair.gds
 	$(MAGIC) layout/vcro_pair.tcl < /dev/null > $(LAYOUT).log 2>&1
 	@test -f $(LAYOUT)/vcro_pair.gds || { tail -20 $(LAYOUT).log; exit 1; }
-	@mkdir -p $(LAYOUT)/schematic
+	@rm -rf $(LAYOUT)/schematic && mkdir -p $(LAYOUT)/schematic
 	@for cell in $(DRAWN); do sed '/^C/d' cells/$$cell.spice > $(LAYOUT)/schematic/$$cell.spice; done
 
 layout-check: layout
