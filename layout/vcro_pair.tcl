@@ -48,8 +48,9 @@ set resistor_pairs {{R1A R1B} {R2A R2B}}
 # ---- floor plan ----------------------------------------------------------
 set stages          15
 set track_pitch     0.8
-# Ring node tracks keep an empty slot on each side, because their wiring
-# capacitance slowed the extracted ring by 40 % with all slots filled.
+# Ring node tracks keep an empty slot on each side. With every slot filled
+# a ring node carried 44 fF of extracted wiring instead of 35 fF (signoff
+# extract, C only).
 set column_tracks   {vss vs vdd aenb ph - in - pin - out - x xb la lb}
 set column_external {vss vs vdd aenb in pin out ph}
 set column_width    13.6

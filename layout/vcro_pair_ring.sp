@@ -1,8 +1,11 @@
-* vcro_pair_ring   ring pair frequency and relative gain at VDIV
+PIATEM ring pair bench
+* ------------------------------------------------------------------
+* vcro_pair_ring.sp  ring pair frequency and reading gain at VDIV
+* ------------------------------------------------------------------
 * Ring B runs at VDIV and ring A 50 mV above it, each from its own source
 * resistance, so (fA - fB) / fB over 50 mV is the pair's reading gain.
 
-* ---- supplies and inputs -----------------------------------------------------
+* ---- supplies and inputs -----------------------------------------
 * The rail is the Thevenin equivalent of vrail at the pair's load, given
 * for each corner in the configuration.
 vdd    vdd    0      {vdd}
@@ -14,11 +17,11 @@ rsa    sa     vin_a  1.6k
 vsb    sb     0      0.702
 rsb    sb     vin_b  14.6k
 
-* ---- ring pair ---------------------------------------------------------------
+* ---- ring pair ---------------------------------------------------
 XP     vr vdd 0 aen vin_a vin_b pa0 pa1 pa2 pa3 pa4 pa5 pa6 pa7 pa8 pa9 pa10 pa11 pa12 pa13 pa14
 +      pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 pb8 pb9 pb10 pb11 pb12 pb13 pb14 vcro_pair
 
-* ---- counter inputs ---------------------------------------------------------
+* ---- counter inputs ----------------------------------------------
 Cla0   pa0  0 16f
 Cla1   pa1  0 16f
 Cla2   pa2  0 16f
@@ -50,7 +53,7 @@ Clb12  pb12 0 16f
 Clb13  pb13 0 16f
 Clb14  pb14 0 16f
 
-* ---- measurement ------------------------------------------------------------
+* ---- measurement -------------------------------------------------
 * Twelve periods on each ring's own node na0 and nb0, after four to settle.
 .save v(xp.na0) v(xp.nb0)
 .tran 1n 9u 0 1n
