@@ -10,7 +10,7 @@ VVP      := $(BUILD)/logic/piatem_logic.vvp
 CORNERS  := tt ss_cold ff_hot
 APT      := tcl tcllib make git gnuplot-nox
 
-.PHONY: all setup netlists logic lint test convert sensor powerdown char-vcro char-dco plots signoff pending clean
+.PHONY: all setup netlists logic lint test convert sensor powerdown char-vcro char-dco plots layout layout-check layout-plot signoff pending clean
 
 all: logic lint
 
@@ -69,6 +69,28 @@ RUN  ?= build/signoff/piatem
 CHAR ?= build/charvcro-tt
 plots:
 	tclsh scripts/plots.tcl $(RUN) $(CHAR)
+
+# ------------------------------------------------------------------
+# Drawn ring pair
+# ------------------------------------------------------------------
+MAGIC  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT := $(BUILD)/layout
+DRAWN  := vcro_cell vcro_pair
+
+# LVS refuses the estimated wire capacitors that the drawn cells'
+# schematics still carry, so it reads copies without them.
+layout:
+	@mkdir -p $(LAYOUT) && rm -f $(LAYOUT)/vcro_pair.gds
+	$(MAGIC) layout/vcro_pair.tcl < /dev/null > $(LAYOUT).log 2>&1
+	@test -f $(LAYOUT)/vcro_pair.gds || { tail -20 $(LAYOUT).log; exit 1; }
+	@rm -rf $(LAYOUT)/schematic && mkdir -p $(LAYOUT)/schematic
+	@for cell in $(DRAWN); do sed '/^C/d' cells/$$cell.spice > $(LAYOUT)/schematic/$$cell.spice; done
+
+layout-check: layout
+	signoff run signoff/vcro_pair.toml --only drc,lvs -D schematics=$(LAYOUT)/schematic
+
+layout-plot: layout
+	klayout -zz -r layout/vcro_pair_plot.py -rd gds=$(LAYOUT)/vcro_pair.gds -rd png=doc/plots/vcro_pair_layout.png
 
 signoff: all
 	signoff run $(CONFIG)
