@@ -10,7 +10,7 @@ VVP      := $(BUILD)/logic/piatem_logic.vvp
 CORNERS  := tt ss_cold ff_hot
 APT      := tcl tcllib make git gnuplot-nox
 
-.PHONY: all setup netlists logic lint test convert sensor wake powerdown char-vcro char-dco plots signoff pending clean
+.PHONY: all setup netlists logic lint test convert sensor wake powerdown char-vcro char-dco mismatch mismatch-dco plots signoff pending clean
 
 all: logic lint
 
@@ -62,6 +62,12 @@ char-vcro:
 
 char-dco:
 	@for corner in $(CORNERS); do signoff sim $(CONFIG) dcogain --corner $$corner --out $(BUILD)/dcogain-$$corner || exit 1; done
+
+# Five fixed mismatch seeds at tt, each sample on its own figures
+mismatch: mismatch-dco
+
+mismatch-dco:
+	signoff sim $(CONFIG) dcogain --corner tt --samples 5 --out $(BUILD)/mismatch-dco
 
 # The datasheet's curves from a whole sign-off run (RUN) and a char-vcro
 # run at tt (CHAR), each the --out folder of its run.

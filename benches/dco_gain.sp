@@ -1,51 +1,71 @@
 PIATEM DCO unit gains
 * ------------------------------------------------------------------
-* dco_gain.sp  counts a unit and cycle of the DCO's speed and slow
-* units, one and two at a time, and of the four calibration units
+* dco_gain.sp  DCO unit gains, static and pulsed
 * ------------------------------------------------------------------
-* The DCO runs on its own vrail, as in the core, with its phases
-* loaded by the counters' input gates. Error bits come from the
-* chip-side drivers in windows of 0.8 us after the wake:
-*   0.9 - 1.6 us  idle, after the DCO has started at every corner
-*   1.6 - 2.4 us  one speed unit (ea0)
-*   2.4 - 3.2 us  two speed units (ea0, ea1)
-*   3.2 - 4.0 us  one slow unit (eb0)
-*   4.0 - 4.8 us  two slow units (eb0, eb1)
-*   4.8 - 5.6 us  the four calibration units (cal)
-* benches/dco_gain_post.tcl turns the frequencies in those windows into
-* counts a unit and cycle.
+* Error bits come through drivers like the error counter's output and
+* change at 1.1 us steps after the wake:
+*   1.0  idle
+*   2.1  ea0 high
+*   3.2  eb0 high
+*   4.3  ea0 pulsed at 32 MHz, half a cycle wide
+*   5.4  eb0 pulsed the same way
+*   6.5  cal
+*   7.6  ea0 to ea7 high, 23 units
+*   8.7  eb0 to eb7 high, 7 units
 .include benches/lib/bench_parts.spice
 
-vdd     vdd    0 {vdd}
-vchip   vchip  0 {vdd}
-vrefsrc vrefs  0 {vref}
-rvref   vrefs  vref 500
+* ------------------------------------------------------------------
+* Error-bit driver, the error counter's output stage
+* ------------------------------------------------------------------
+.subckt error_driver in out vdd vss
+xp1 mid in  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.2  ps=2.2
+xn1 mid in  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4  ps=1.4
+xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4  ps=1.4
+cw  out vss 10f
+.ends error_driver
 
-vaens   aens   0 pwl(0 0 50n 0 50.2n {vdd})
-vsp1    sp1s   0 pwl(0 0 1.6u 0 1.6002u {vdd} 3.2u {vdd} 3.2002u 0)
-vsp2    sp2s   0 pwl(0 0 2.4u 0 2.4002u {vdd} 3.2u {vdd} 3.2002u 0)
-vsl1    sl1s   0 pwl(0 0 3.2u 0 3.2002u {vdd} 4.8u {vdd} 4.8002u 0)
-vsl2    sl2s   0 pwl(0 0 4.0u 0 4.0002u {vdd} 4.8u {vdd} 4.8002u 0)
-vcals   cals   0 pwl(0 0 4.8u 0 4.8002u {vdd})
-xaen    aens   aen vchip 0 bench_driver
-xsp1    sp1s   ea0 vchip 0 bench_driver
-xsp2    sp2s   ea1 vchip 0 bench_driver
-xsl1    sl1s   eb0 vchip 0 bench_driver
-xsl2    sl2s   eb1 vchip 0 bench_driver
-xcal    cals   cal vchip 0 bench_driver
+* ------------------------------------------------------------------
+* Supplies and reference
+* ------------------------------------------------------------------
+vdd     vdd    0      {vdd}
+vidco   vdd    vddco  0
+vrefsrc vrefs  0      {vref}
+rvref   vrefs  vref   500
 
-xvrd    vdd 0 aen vref vrd vrail
-xdco    vrd vdd 0 aen cal
-+ ea0 ea1 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ eb0 eb1 0 0 0 0 0 0 0 0 0 0 0 0 0
+* ------------------------------------------------------------------
+* Controls
+* ------------------------------------------------------------------
+vaens   aens   0      pwl(0 0 50n 0 50.2n {vdd})
+vea0s   ea0st  0      pwl(0 0 2.1u 0 2.1002u {vdd} 3.2u {vdd} 3.2002u 0 7.6u 0 7.6002u {vdd} 8.7u {vdd} 8.7002u 0)
+vea0p   ea0in  ea0st  pulse(0 {vdd} 4.3u 0.2n 0.2n 15.425n 31.25n 35)
+veb0s   eb0st  0      pwl(0 0 3.2u 0 3.2002u {vdd} 4.3u {vdd} 4.3002u 0 8.7u 0 8.7002u {vdd})
+veb0p   eb0in  eb0st  pulse(0 {vdd} 5.4u 0.2n 0.2n 15.425n 31.25n 35)
+vea1s   ea1in  0      pwl(0 0 7.6u 0 7.6002u {vdd} 8.7u {vdd} 8.7002u 0)
+veb1s   eb1in  0      pwl(0 0 8.7u 0 8.7002u {vdd})
+vcals   calin  0      pwl(0 0 6.5u 0 6.5002u {vdd} 7.6u {vdd} 7.6002u 0)
+
+xaen    aens   aen    vdd 0 bench_driver
+xcal    calin  cal    vdd 0 bench_driver
+xea0    ea0in  ea0    vdd 0 error_driver
+xeb0    eb0in  eb0    vdd 0 error_driver
+xea1    ea1in  ea1    vdd 0 error_driver
+xeb1    eb1in  eb1    vdd 0 error_driver
+
+* ------------------------------------------------------------------
+* DCO and its counters' inputs
+* ------------------------------------------------------------------
+xdco    vddco 0 aen vref cal
++ ea0 ea1 ea1 ea1 ea1 ea1 ea1 ea1 0 0 0 0 0 0 0
++ eb0 eb1 eb1 eb1 eb1 eb1 eb1 eb1 0 0 0 0 0 0 0
 + p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14
 + dco
 xin     p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 vdd 0 counter_inputs15
 
-.save v(p0)
-.tran 1n 5.6u
+.save v(xdco.n0) v(ea0) v(eb0) i(vidco) v(xdco.vs) v(xdco.vdco)
+.tran 1n 10.4u
 .control
 run
-wrdata dco_phase.txt v(p0)
+wrdata dco_ring.txt v(xdco.n0) v(ea0) v(eb0) i(vidco) v(xdco.vs) v(xdco.vdco)
 .endc
 .end

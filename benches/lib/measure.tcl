@@ -365,3 +365,44 @@ proc measure::unit_gain {from to units {period 31.25e-9}} {
     }
     return [expr {($to - $from) * 30.0 * $period / $units}]
 }
+
+# Share of [start, stop] in which a piecewise-linear waveform lies above
+# level.
+proc measure::duty {times values level start stop} {
+    if {$stop <= $start} {
+        error "empty window $start to $stop"
+    }
+    if {[llength $times] != [llength $values] || [llength $times] < 2} {
+        error "duty needs equal lists of at least two points"
+    }
+    if {$start < [lindex $times 0] || $stop > [lindex $times end]} {
+        error "window $start to $stop lies outside the waveform"
+    }
+    set high 0.0
+    foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] \
+            v0 [lrange $values 0 end-1] v1 [lrange $values 1 end] {
+        if {$t1 <= $start || $t0 >= $stop || $t1 == $t0} continue
+        set slope [expr {($v1 - $v0) / ($t1 - $t0)}]
+        set a [expr {max($t0, $start)}]
+        set b [expr {min($t1, $stop)}]
+        set va [expr {$v0 + $slope * ($a - $t0) - $level}]
+        set vb [expr {$v0 + $slope * ($b - $t0) - $level}]
+        if {$va >= 0 && $vb >= 0} {
+            set high [expr {$high + $b - $a}]
+        } elseif {$va > 0 || $vb > 0} {
+            set cross [expr {$a + $va / ($va - $vb) * ($b - $a)}]
+            set high [expr {$high + ($va > 0 ? $cross - $a : $b - $cross)}]
+        }
+    }
+    return [expr {$high / ($stop - $start)}]
+}
+
+# Counts a unit and cycle of a DCO unit whose bit is pulsed with the
+# given duty, from the frequencies without and with the pulses, in the
+# same order as unit_gain.
+proc measure::pulsed_gain {from to duty {period 31.25e-9}} {
+    if {![string is double -strict $duty] || $duty <= 0 || $duty > 1} {
+        error "duty must lie in (0, 1], got '$duty'"
+    }
+    return [unit_gain $from $to $duty $period]
+}
