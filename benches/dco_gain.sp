@@ -63,7 +63,7 @@ xdco    vddco 0 aen vref cal
 xin     p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 vdd 0 counter_inputs15
 
 .save v(xdco.n0) v(ea0) v(eb0) i(vidco) v(xdco.vs) v(xdco.vdco)
-.tran 1n 10.4u
+.tran 1n 11.4u
 .control
 run
 wrdata dco_ring.txt v(xdco.n0) v(ea0) v(eb0) i(vidco) v(xdco.vs) v(xdco.vdco)

@@ -13,9 +13,10 @@ namespace eval dcogain {
     variable aen_on     50e-9
 
     # Start of each window of the deck, 0.1 us after its bits change, and
-    # its length in clock cycles. The ring runs near 5 MHz idle and 2 MHz
-    # on seven units at ss and -40 C, and every window needs three edges.
-    variable cycles {units_7 48}
+    # its length in clock cycles. The ring runs near 5 MHz idle at ss and
+    # -40 C and near 1.6 MHz on seven units at ff and 125 C, and every
+    # window needs three edges.
+    variable cycles {units_7 80}
     variable windows {
         idle        1.1e-6
         ea_static   2.2e-6

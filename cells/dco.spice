@@ -106,6 +106,11 @@ X12   vs vdco vss n11  n12  p12  dco_cell
 X13   vs vdco vss n12  n13  p13  dco_cell
 X14   vs vdco vss n13  n14  p14  dco_cell
 
+* ---- start kick ------------------------------------------------------------
+* Without it the ring sat at its DC point for up to 1.4 us after aen at ss and
+* -40 C, because every stage rises together from the clamped state.
+XMKK  n0    aen   n0    vss   sky130_fd_pr__nfet_01v8     w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about a third of node n0's capacitance
+
 * ---- power-down clamps -----------------------------------------------------
 XMCB  pbias aenb  vss   vss   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4  ps=1.4  $ starts the sources fully on
 XMCS  vs    aenb  vss   vss   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4  ps=1.4  $ minimum

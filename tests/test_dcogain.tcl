@@ -45,7 +45,7 @@ proc flat {value end} {
 
 # Window frequencies in MHz: idle 8, ea 8.6, eb 7.7, pulsed ea 8.2 and
 # eb 7.9 at half duty, cal 11, 23 units 12, 7 units 4
-proc synthetic_run {{end 10.4e-6} {ring_end 10.4e-6}} {
+proc synthetic_run {{end 11.4e-6} {ring_end 11.4e-6}} {
     set ring [stepped_ring {
         0      4e6
         0.6e-6 8e6
@@ -141,7 +141,7 @@ check figures_start_power_headroom {
 }
 
 check figures_short_run_fails {
-    fails {synthetic_run 10.4e-6 8.0e-6} *
+    fails {synthetic_run 11.4e-6 8.0e-6} *
 }
 
 check post_without_waveform_fails {
