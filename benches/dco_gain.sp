@@ -7,7 +7,7 @@ PIATEM DCO unit gains
 *   1.0  idle
 *   2.1  ea0 high
 *   3.2  eb0 high
-*   4.3  ea0 pulsed at 32 MHz, half a cycle wide
+*   4.3  ea0 pulsed at 32 MHz
 *   5.4  eb0 pulsed the same way
 *   6.5  cal
 *   7.6  ea0 to ea7 high, 23 units
@@ -34,13 +34,25 @@ vrefsrc vrefs  0      {vref}
 rvref   vrefs  vref   500
 
 * ------------------------------------------------------------------
+* Pulsed error bits
+* ------------------------------------------------------------------
+* Each cycle's pulse starts at a seeded random point of the cycle and ends
+* on the clock edge, as an error bit does. Pulses of one fixed width held a
+* near-constant phase to a ring idling near a quarter or a sixth of the clock
+* and moved the pulsed gains by several percent.
+vramp   ramp   0      pulse(0 1 0 31.05n 0.2n 0 31.25n)
+vlevel  level  0      trrandom(1 31.25n 0 0.5 0.5)
+vgatea  gatea  0      pwl(0 0 4.3u 0 4.3002u 1 5.4u 1 5.4002u 0)
+vgateb  gateb  0      pwl(0 0 5.4u 0 5.4002u 1 6.5u 1 6.5002u 0)
+
+* ------------------------------------------------------------------
 * Controls
 * ------------------------------------------------------------------
 vaens   aens   0      pwl(0 0 50n 0 50.2n {vdd})
 vea0s   ea0st  0      pwl(0 0 2.1u 0 2.1002u {vdd} 3.2u {vdd} 3.2002u 0 7.6u 0 7.6002u {vdd} 8.7u {vdd} 8.7002u 0)
-vea0p   ea0in  ea0st  pulse(0 {vdd} 4.3u 0.2n 0.2n 15.425n 31.25n 35)
+bea0p   ea0in  ea0st  v = v(gatea) * {vdd} / (1 + exp(200 * (v(level) - v(ramp))))
 veb0s   eb0st  0      pwl(0 0 3.2u 0 3.2002u {vdd} 4.3u {vdd} 4.3002u 0 8.7u 0 8.7002u {vdd})
-veb0p   eb0in  eb0st  pulse(0 {vdd} 5.4u 0.2n 0.2n 15.425n 31.25n 35)
+beb0p   eb0in  eb0st  v = v(gateb) * {vdd} / (1 + exp(200 * (v(level) - v(ramp))))
 vea1s   ea1in  0      pwl(0 0 7.6u 0 7.6002u {vdd} 8.7u {vdd} 8.7002u 0)
 veb1s   eb1in  0      pwl(0 0 8.7u 0 8.7002u {vdd})
 vcals   calin  0      pwl(0 0 6.5u 0 6.5002u {vdd} 7.6u {vdd} 7.6002u 0)

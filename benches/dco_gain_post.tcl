@@ -46,15 +46,35 @@ proc dcogain::span {name} {
     return [list $start [expr {$start + $length * $period}]]
 }
 
-# Ring frequency over the whole periods in a window, with crossings at
-# the node's own mean level. A partial period at the window's head would
-# be taken from the period before the bits changed, which at 5 MHz moves a
-# gain by several percent.
-proc dcogain::ring_frequency {times values name} {
+# Whole ring periods in a window, with crossings at the node's own mean
+# level, as {first last count}. A partial period at the window's head
+# would be taken from the period before the bits changed, which at 5 MHz
+# moves a gain by several percent.
+proc dcogain::ring_periods {times values name} {
     lassign [span $name] start stop
     set level [measure::average $times $values $start $stop]
-    set crossings [measure::crossings $times $values $level rise]
-    return [measure::frequency $crossings $start $stop]
+    set inside {}
+    foreach time [measure::crossings $times $values $level rise] {
+        if {$time >= $start && $time <= $stop} { lappend inside $time }
+    }
+    if {[llength $inside] < 3} {
+        error "fewer than three crossings in window $name"
+    }
+    return [list [lindex $inside 0] [lindex $inside end] [expr {[llength $inside] - 1}]]
+}
+
+proc dcogain::ring_frequency {times values name} {
+    lassign [ring_periods $times $values $name] first last count
+    return [expr {$count / ($last - $first)}]
+}
+
+# Share of the ring's own periods in which a bit was high. Random pulse
+# widths make the duty over the whole window differ from it by several
+# percent.
+proc dcogain::bit_duty {times values bit name supply} {
+    lassign [ring_periods $times $values $name] first last
+    lassign $bit bit_times bit_values
+    return [measure::duty $bit_times $bit_values [expr {$supply / 2}] $first $last]
 }
 
 # Every figure from the ring node, the two bits, the supply current and
@@ -72,10 +92,8 @@ proc dcogain::figures {ring bit_a bit_b current vs vdco supply} {
     }
     set idle [dict get $frequency idle]
 
-    lassign [span ea_pulsed] start stop
-    set duty_a [measure::duty {*}$bit_a [expr {$supply / 2}] $start $stop]
-    lassign [span eb_pulsed] start stop
-    set duty_b [measure::duty {*}$bit_b [expr {$supply / 2}] $start $stop]
+    set duty_a [bit_duty $times $values $bit_a ea_pulsed $supply]
+    set duty_b [bit_duty $times $values $bit_b eb_pulsed $supply]
 
     set ea_static [measure::unit_gain $idle [dict get $frequency ea_static] 1 $period]
     set eb_static [measure::unit_gain [dict get $frequency eb_static] $idle 1 $period]

@@ -8,8 +8,8 @@
 * rings switch the same devices. A drain switch alone would dump node a's
 * charge into vs at every turn-on, adding to an ea pulse and taking from an eb
 * pulse. Both switch gates come from the unit's own inverters, because a pfet
-* switch on vs turns at about 0.25 V and the slower edges of e stretched ring
-* B's pulses against ring A's by 3 %.
+* switch on vs turns at about 0.25 V, and the slower edges of e stretched ring
+* B's pulses against ring A's by about 3 %.
 .subckt dco_unit vdco vss x y pbias e
 XMI   e1    e     vdco  vdco  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4  ps=1.4  $ minimum
 XMJ   e1    e     vss   vss   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4  ps=1.4  $ minimum
@@ -29,7 +29,7 @@ XMY   y     e2    a     vdco  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 
 * ---- enable and header -----------------------------------------------------
 XMNI  aenb  aen   vss   vss   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4  ps=1.4  $ minimum
 XMPI  aenb  aen   vdd   vdd   sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.2  ps=2.2  $ 2x nfet
-XMPH  vdco  aenb  vdd   vdd   sky130_fd_pr__pfet_01v8_hvt w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ carries about 25 uA, hvt for leakage
+XMPH  vdco  aenb  vdd   vdd   sky130_fd_pr__pfet_01v8_hvt w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ up to about 40 uA at ff and 125 C, hvt for leakage
 
 * ---- unit bias -------------------------------------------------------------
 * VREF drives a gate only, so the pin carries no DC current.
@@ -131,7 +131,7 @@ XMC13  p13  aenb  vss   vss   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 
 XMC14  p14  aenb  vss   vss   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4  ps=1.4  $ minimum
 
 * ---- wire load -------------------------------------------------------------
-Cwvs  vs    vss   40f  
+Cwvs  vs    vss   40f
 Cwdp  dump  vss   40f
 Cwpb  pbias vss   20f
 Cwp0  p0   vss   10f

@@ -144,6 +144,16 @@ check figures_short_run_fails {
     fails {synthetic_run 11.4e-6 8.0e-6} *
 }
 
+check bit_duty_only_over_ring_periods {
+    # 4 MHz ring, first rising crossing in the window at 4.5625 us; a bit
+    # high from 4.4 to 4.55 us lies wholly before it
+    lassign [stepped_ring {0 4e6} 6e-6] times values
+    set bit [list {0 4.4e-6 4.4001e-6 4.55e-6 4.5501e-6 6e-6} {0 0 1.8 1.8 0 0}]
+    near [dcogain::bit_duty $times $values $bit ea_pulsed 1.8] 0.0 1e-9
+    set high [list {0 6e-6} {1.8 1.8}]
+    near [dcogain::bit_duty $times $values $high ea_pulsed 1.8] 1.0 1e-9
+}
+
 check post_without_waveform_fails {
     set folder [file join [pwd] build nowhere]
     set code [catch {exec env SIGNOFF_DIR=$folder tclsh [file join $root benches dco_gain_post.tcl]} message]
