@@ -37,9 +37,9 @@ rvref   vrefs  vref   500
 * Pulsed error bits
 * ------------------------------------------------------------------
 * Each cycle's pulse starts at a seeded random point of the cycle and ends
-* on the clock edge, as an error bit does. Pulses of one fixed width held a
-* near-constant phase to a ring idling near a quarter or a sixth of the clock
-* and moved the pulsed gains by several percent.
+* on the clock edge, as an error bit does. Pulses of one fixed width keep a
+* near-constant phase to a ring that idles close to a quarter of the clock,
+* so they sample only one part of its cycle.
 vramp   ramp   0      pulse(0 1 0 31.05n 0.2n 0 31.25n)
 vlevel  level  0      trrandom(1 31.25n 0 0.5 0.5)
 vgatea  gatea  0      pwl(0 0 4.3u 0 4.3002u 1 5.4u 1 5.4002u 0)
