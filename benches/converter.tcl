@@ -23,9 +23,9 @@ set stop     6.90e-6
 
 # DCO calibration as the logic is built for it: cal units switched in
 # the DCO, window length in cycles and first idle interval after aen
-set cal_units  2
-set cal_window 16
-set idle_start 24
+set cal_units  8
+set cal_window 20
+set idle_start 20
 
 # ------------------------------------------------------------------
 # Logic image

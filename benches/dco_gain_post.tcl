@@ -8,8 +8,8 @@ source [file join $here lib measure.tcl]
 
 namespace eval dcogain {
     variable period     31.25e-9
-    variable cal_units  6
-    variable cal_window 24
+    variable cal_units  8
+    variable cal_window 20
     variable aen_on     50e-9
 
     # Start of each window of the deck, 0.1 us after its bits change, and

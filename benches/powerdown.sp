@@ -27,19 +27,16 @@ xholdd  highs  hold_d vchip 0 bench_driver
 * ------------------------------------------------------------------
 vi_frontend   vdd  vdd_frontend 0
 vi_vrail      vdd  vdd_vrail 0
-vi_vrail_dco  vdd  vdd_vrail_dco 0
 vi_vcro_pair  vdd  vdd_vcro_pair 0
 vi_dco        vdd  vdd_dco 0
 vi_clkgen     vdd  vdd_clkgen 0
 vr_frontend   vref vref_frontend 0
 vr_vrail      vref vref_vrail 0
-vr_vrail_dco  vref vref_vrail_dco 0
+vr_dco        vref vref_dco 0
 
 * front end and rails
 xfe   vdd_frontend 0 aen iptat vref_frontend vbe vdiv frontend
 xvr   vdd_vrail 0 aen vref_vrail vr vrail
-* The DCO has a rail of its own, so its load never moves the rings' VR.
-xvrd  vdd_vrail_dco 0 aen vref_vrail_dco vrd vrail
 
 * ring pair
 xvco  vr vdd_vcro_pair 0 aen vbe vdiv
@@ -47,8 +44,8 @@ xvco  vr vdd_vcro_pair 0 aen vbe vdiv
 + pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 pb8 pb9 pb10 pb11 pb12 pb13 pb14
 + vcro_pair
 
-* DCO, ring A speeds it and ring B slows it
-xdco  vrd vdd_dco 0 aen cal
+* DCO, ring A's units on while ea is high, ring B's while eb is low
+xdco  vdd_dco 0 aen vref_dco cal
 + ea0 ea1 ea2 ea3 ea4 ea5 ea6 ea7 ea8 ea9 ea10 ea11 ea12 ea13 ea14
 + eb0 eb1 eb2 eb3 eb4 eb5 eb6 eb7 eb8 eb9 eb10 eb11 eb12 eb13 eb14
 + pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14
@@ -112,7 +109,7 @@ xloada  ya0 ya1 ya2 ya3 ya4 ya5 ya6 ya7 ya8 ya9 ya10 ya11 ya12 ya13 ya14 0 input
 xloadb  yb0 yb1 yb2 yb3 yb4 yb5 yb6 yb7 yb8 yb9 yb10 yb11 yb12 yb13 yb14 0 input_load15
 xloadd  yd0 yd1 yd2 yd3 yd4 yd5 yd6 yd7 yd8 yd9 yd10 yd11 yd12 yd13 yd14 0 input_load15
 
-.save i(vdd) i(vrefsrc) i(vi_frontend) i(vi_vrail) i(vi_vrail_dco) i(vi_vcro_pair) i(vi_dco) i(vi_clkgen) i(vr_frontend) i(vr_vrail) i(vr_vrail_dco)
+.save i(vdd) i(vrefsrc) i(vi_frontend) i(vi_vrail) i(vi_vcro_pair) i(vi_dco) i(vi_clkgen) i(vr_frontend) i(vr_vrail) i(vr_dco)
 .tran 10n 2u
 .control
 run
@@ -122,11 +119,9 @@ let block = (i(vi_frontend) + i(vr_frontend)) * 1e9
 meas tran frontend_na avg block from=1u to=2u
 let block = (i(vi_vrail) + i(vr_vrail)) * 1e9
 meas tran vrail_na avg block from=1u to=2u
-let block = (i(vi_vrail_dco) + i(vr_vrail_dco)) * 1e9
-meas tran vrail_dco_na avg block from=1u to=2u
 let block = (i(vi_vcro_pair)) * 1e9
 meas tran vcro_pair_na avg block from=1u to=2u
-let block = (i(vi_dco)) * 1e9
+let block = (i(vi_dco) + i(vr_dco)) * 1e9
 meas tran dco_na avg block from=1u to=2u
 let block = (i(vi_clkgen)) * 1e9
 meas tran clkgen_na avg block from=1u to=2u

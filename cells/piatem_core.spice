@@ -10,8 +10,6 @@
 * front end and rails
 xfe   vdd vss aen iptat vref vbe vdiv frontend
 xvr   vdd vss aen vref vr vrail
-* The DCO has a rail of its own, so its load never moves the rings' VR.
-xvrd  vdd vss aen vref vrd vrail
 
 * ring pair
 xvco  vr vdd vss aen vbe vdiv
@@ -19,8 +17,8 @@ xvco  vr vdd vss aen vbe vdiv
 + pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 pb8 pb9 pb10 pb11 pb12 pb13 pb14
 + vcro_pair
 
-* DCO, ring A speeds it and ring B slows it
-xdco  vrd vdd vss aen cal
+* DCO, ring A's units on while ea is high, ring B's while eb is low
+xdco  vdd vss aen vref cal
 + ea0 ea1 ea2 ea3 ea4 ea5 ea6 ea7 ea8 ea9 ea10 ea11 ea12 ea13 ea14
 + eb0 eb1 eb2 eb3 eb4 eb5 eb6 eb7 eb8 eb9 eb10 eb11 eb12 eb13 eb14
 + pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14

@@ -5,9 +5,9 @@
 `timescale 1ns/1ps
 
 module piatem_dsp #(
-    parameter int CAL_UNITS  = 2,
-    parameter int CAL_WINDOW = 16,
-    parameter int IDLE_START = 24
+    parameter int CAL_UNITS  = 8,
+    parameter int CAL_WINDOW = 20,
+    parameter int IDLE_START = 20
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -44,11 +44,11 @@ module piatem_dsp #(
     localparam int FINISH        = DIVIDE_LAST + 1;
 
     // c = CAL_WINDOW CAL_UNITS / (loaded - idle), in Q8, divided with one
-    // extra bit for rounding. A DCO gain under a quarter count a unit and
-    // cycle is a fault, which also bounds c below 4.
-    localparam int CAL_STEPS     = 12;
+    // extra bit for rounding. A DCO gain under an eighth of a count a unit
+    // and cycle is a fault, which also bounds c at 8.
+    localparam int CAL_STEPS     = 13;
     localparam int CAL_NUMERATOR = 512 * CAL_WINDOW * CAL_UNITS;
-    localparam int CAL_FLOOR     = (CAL_WINDOW * CAL_UNITS + 3) / 4;
+    localparam int CAL_FLOOR     = (CAL_WINDOW * CAL_UNITS + 7) / 8;
     localparam int CAL_START     = LOADED_LAST + 1;
     localparam int CAL_LAST      = CAL_START + CAL_STEPS;
 
@@ -69,14 +69,14 @@ module piatem_dsp #(
     logic [3:0]         count_dco;
     logic [3:0]         dco_previous;
 
-    logic [8:0]         cal_idle;
-    logic [8:0]         cal_loaded;
-    logic [8:0]         cal_difference;
+    logic [9:0]         cal_idle;
+    logic [9:0]         cal_loaded;
+    logic [9:0]         cal_difference;
     logic               cal_fault;
-    logic [11:0]        cal_remainder;
-    logic [11:0]        cal_shifted;
+    logic [10:0]        cal_remainder;
+    logic [10:0]        cal_shifted;
     logic [CAL_STEPS-1:0] cal_quotient;
-    logic [11:0]        coeff;
+    logic [12:0]        coeff;
 
     logic               in_window;
     logic [6:0]         window_index;
@@ -144,15 +144,15 @@ module piatem_dsp #(
             cal_idle   <= '0;
             cal_loaded <= '0;
         end else if (cycle >= IDLE_FIRST && cycle < IDLE_FIRST + CAL_WINDOW) begin
-            cal_idle   <= cal_idle + 9'(count_dco);
+            cal_idle   <= cal_idle + 10'(count_dco);
         end else if (cycle >= LOADED_FIRST && cycle <= LOADED_LAST) begin
-            cal_loaded <= cal_loaded + 9'(count_dco);
+            cal_loaded <= cal_loaded + 10'(count_dco);
         end
     end
 
     assign cal_difference = cal_loaded - cal_idle;
-    assign cal_fault      = (cal_loaded < cal_idle) || (cal_difference < 9'(CAL_FLOOR));
-    assign cal_shifted    = {cal_remainder[10:0], cal_quotient[CAL_STEPS-1]};
+    assign cal_fault      = (cal_loaded < cal_idle) || (cal_difference < 10'(CAL_FLOOR));
+    assign cal_shifted    = {cal_remainder[9:0], cal_quotient[CAL_STEPS-1]};
 
     // Restoring division of the constant numerator by the count difference.
     // The fault bound keeps the quotient within CAL_STEPS bits, so the
@@ -162,11 +162,11 @@ module piatem_dsp #(
             cal_remainder <= '0;
             cal_quotient  <= '0;
         end else if (cycle == CAL_START) begin
-            cal_remainder <= 12'(CAL_NUMERATOR >> CAL_STEPS);
+            cal_remainder <= 11'(CAL_NUMERATOR >> CAL_STEPS);
             cal_quotient  <= CAL_STEPS'(CAL_NUMERATOR);
         end else if (cycle > CAL_START && cycle <= CAL_LAST) begin
-            if (cal_shifted >= {3'b000, cal_difference}) begin
-                cal_remainder <= cal_shifted - {3'b000, cal_difference};
+            if (cal_shifted >= {1'b0, cal_difference}) begin
+                cal_remainder <= cal_shifted - {1'b0, cal_difference};
                 cal_quotient  <= {cal_quotient[CAL_STEPS-2:0], 1'b1};
             end else begin
                 cal_remainder <= cal_shifted;
@@ -175,7 +175,7 @@ module piatem_dsp #(
         end
     end
 
-    assign coeff = 12'((13'(cal_quotient) + 13'd1) >> 1);
+    assign coeff = 13'((14'(cal_quotient) + 14'd1) >> 1);
 
     // ------------------------------------------------------------------------
     // Noise-cancellation filter and triangular window
@@ -213,7 +213,7 @@ module piatem_dsp #(
         end
     end
 
-    assign sum_d = (32'(sum_rings) <<< 8) + 32'(sum_dco) * $signed({20'd0, coeff});
+    assign sum_d = (32'(sum_rings) <<< 8) + 32'(sum_dco) * $signed({19'd0, coeff});
 
     // ------------------------------------------------------------------------
     // Restoring divider

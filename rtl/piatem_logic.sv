@@ -5,9 +5,9 @@
 `timescale 1ns/1ps
 
 module piatem_logic #(
-    parameter int CAL_UNITS  = 2,
-    parameter int CAL_WINDOW = 16,
-    parameter int IDLE_START = 24
+    parameter int CAL_UNITS  = 8,
+    parameter int CAL_WINDOW = 20,
+    parameter int IDLE_START = 20
 ) (
     input  logic [15:0] din_upper,
     input  logic [31:0] din_lower,

@@ -8,10 +8,10 @@ module logic_known_tb;
 
     localparam real PERIOD      = 31.25;
     localparam int  TIMEOUT     = 400;
-    localparam int  WINDOW_HEAD = 59;
-    localparam int  CAL_UNITS   = 2;
-    localparam int  CAL_WINDOW  = 16;
-    localparam int  IDLE_HEAD   = 25;
+    localparam int  WINDOW_HEAD = 63;
+    localparam int  CAL_UNITS   = 8;
+    localparam int  CAL_WINDOW  = 20;
+    localparam int  IDLE_HEAD   = 21;
     localparam int  LOADED_HEAD = 42;
 
     // ------------------------------------------------------------------------
@@ -61,7 +61,7 @@ module logic_known_tb;
     // cal. The calibration gives c = CAL_UNITS / cal_extra.
     int a_num = 4, a_den = 1;
     int b_num = 4, b_den = 1;
-    int d_num = 15, d_den = 2;
+    int d_num = 9, d_den = 2;
     int step_at = 1000, step_size = 0;
     int cal_extra = CAL_UNITS;
     int interval = 0;
@@ -99,7 +99,8 @@ module logic_known_tb;
     // Reference code
     // ------------------------------------------------------------------------
     // c in Q8 as the datapath rounds it, from the counts of the calibration
-    // windows, or 0 for a DCO gain under a quarter count a unit and cycle.
+    // windows, or 0 for a DCO gain under an eighth of a count a unit and
+    // cycle.
     function automatic int reference_coeff();
         int idle, loaded, k;
         idle = 0; loaded = 0;
@@ -107,7 +108,7 @@ module logic_known_tb;
             idle   = idle + dco_count(IDLE_HEAD + k);
             loaded = loaded + dco_count(LOADED_HEAD + k) + cal_extra;
         end
-        if (4 * (loaded - idle) < CAL_WINDOW * CAL_UNITS)
+        if (8 * (loaded - idle) < CAL_WINDOW * CAL_UNITS)
             return 0;
         return (512 * CAL_WINDOW * CAL_UNITS / (loaded - idle) + 1) / 2;
     endfunction
@@ -202,24 +203,24 @@ module logic_known_tb;
     endtask
 
     // Each known answer is converted twice, with the DCO's calibration
-    // giving c = 1 and c = 1/2.
-    task automatic known_answer(input string name, input int expected, input int expected_half);
-        int latency, latency_half, result, result_half, reference, reference_half;
+    // giving c = 1 and c = 2.
+    task automatic known_answer(input string name, input int expected, input int expected_double);
+        int latency, latency_double, result, result_double, reference, reference_double;
         cal_extra = CAL_UNITS;
         reference = reference_code();
         convert(latency);
         result = code;
         finish_request();
-        cal_extra = 2 * CAL_UNITS;
-        reference_half = reference_code();
-        convert(latency_half);
-        result_half = code;
+        cal_extra = CAL_UNITS / 2;
+        reference_double = reference_code();
+        convert(latency_double);
+        result_double = code;
         finish_request();
         cal_extra = CAL_UNITS;
-        report(name, latency > 0 && latency_half > 0 && result == expected && result_half == expected_half
-                     && reference == expected && reference_half == expected_half,
+        report(name, latency > 0 && latency_double > 0 && result == expected && result_double == expected_double
+                     && reference == expected && reference_double == expected_double,
                $sformatf("code %0d/%0d expected %0d/%0d reference %0d/%0d",
-                         result, result_half, expected, expected_half, reference, reference_half));
+                         result, result_double, expected, expected_double, reference, reference_double));
     endtask
 
     task automatic calibrated_answer(input string name, input int extra, input int expected);
@@ -277,8 +278,8 @@ module logic_known_tb;
         rst_n = 1'b1;
         wait_cycles(4);
 
-        // nominal sequence with rates A 4, B 3.75, DCO 7.5
-        set_rates(4, 1, 15, 4, 15, 2, 1000, 0);
+        // nominal sequence with rates A 4, B 3.75, DCO 4.5
+        set_rates(4, 1, 15, 4, 9, 2, 1000, 0);
         cal_time = 0; released_time = 0; t_release = 0;
         @(negedge clk);
         t_en = $realtime;
@@ -295,18 +296,18 @@ module logic_known_tb;
                $sformatf("code %0d reference %0d ideal 1638.4", code, reference_code()));
         report("EN to aen", cycles_to_aen > 2.0 && cycles_to_aen <= 3.0,
                $sformatf("%0.2f cycles", cycles_to_aen));
-        report("aen width", aen_cycles > 186.9 && aen_cycles < 187.1,
+        report("aen width", aen_cycles > 190.9 && aen_cycles < 191.1,
                $sformatf("%0.2f cycles", aen_cycles));
-        report("cal width", cal_cycles > 16.9 && cal_cycles < 17.1,
+        report("cal width", cal_cycles > 20.9 && cal_cycles < 21.1,
                $sformatf("%0.2f cycles", cal_cycles));
         report("rings released 130 cycles", released_cycles > 129.9 && released_cycles < 130.1,
                $sformatf("%0.2f cycles", released_cycles));
-        report("EN to DONE", done_cycles > 209.0 && done_cycles < 210.0,
+        report("EN to DONE", done_cycles > 213.0 && done_cycles < 214.0,
                $sformatf("%0.2f cycles", done_cycles));
         report("den held until CODE stored", t_den_fall >= t_done - 0.01 && t_den_fall <= t_done + 0.01,
                $sformatf("den fell %0.3f ns after DONE", t_den_fall - t_done));
-        report("calibration counts", seen_idle == 120 && seen_loaded == 152 && seen_coeff == 256,
-               $sformatf("idle %0d loaded %0d c %0d expected 120 152 256", seen_idle, seen_loaded, seen_coeff));
+        report("calibration counts", seen_idle == 90 && seen_loaded == 250 && seen_coeff == 256,
+               $sformatf("idle %0d loaded %0d c %0d expected 90 250 256", seen_idle, seen_loaded, seen_coeff));
         @(negedge clk);
         en = 1'b0;
         t_en = $realtime;
@@ -317,55 +318,57 @@ module logic_known_tb;
         wait_cycles(4);
 
         // known answers, rates as counts a cycle
-        set_rates(5, 1, 4, 1, 15, 2, 1000, 0);
+        set_rates(5, 1, 4, 1, 9, 2, 1000, 0);
         known_answer("warm, A 5 B 4", 512, 512);
-        set_rates(4, 1, 5, 1, 15, 2, 1000, 0);
+        set_rates(4, 1, 5, 1, 9, 2, 1000, 0);
         known_answer("cool, A 4 B 5", 3277, 3277);
         set_rates(4, 1, 4, 1, 7, 1, WINDOW_HEAD + 64, 2);
-        known_answer("NCF, DCO step +2 mid-window", 2001, 2024);
+        known_answer("NCF, DCO step +2 mid-window", 2001, 1953);
         set_rates(4, 1, 4, 1, 7, 1, WINDOW_HEAD + 64, -2);
-        known_answer("NCF, DCO step -2 mid-window", 2095, 2072);
-        set_rates(6, 1, 6, 1, 15, 2, 1000, 0);
+        known_answer("NCF, DCO step -2 mid-window", 2095, 2143);
+        set_rates(6, 1, 6, 1, 9, 2, 1000, 0);
         known_answer("equal rings at 6", 2048, 2048);
-        set_rates(4, 1, 3, 1, 15, 2, 1000, 0);
+        set_rates(4, 1, 3, 1, 9, 2, 1000, 0);
         known_answer("top of range, A 4 B 3", 0, 0);
-        set_rates(6, 1, 2, 1, 15, 2, 1000, 0);
+        set_rates(6, 1, 2, 1, 9, 2, 1000, 0);
         known_answer("above range, A 6 B 2", 4095, 4095);
-        set_rates(5, 2, 6, 1, 15, 2, 1000, 0);
+        set_rates(5, 2, 6, 1, 9, 2, 1000, 0);
         known_answer("below range, A 2.5 B 6", 4095, 4095);
-        set_rates(1, 1, 4, 1, 15, 2, 1000, 0);
+        set_rates(1, 1, 4, 1, 9, 2, 1000, 0);
         known_answer("ring A slow, A 1 B 4", 4095, 4095);
-        set_rates(7, 1, 4, 1, 15, 2, 1000, 0);
+        set_rates(7, 1, 4, 1, 9, 2, 1000, 0);
         known_answer("ring A fast, A 7 B 4", 4095, 4095);
-        set_rates(13, 1, 4, 1, 15, 2, 1000, 0);
+        set_rates(13, 1, 4, 1, 9, 2, 1000, 0);
         known_answer("ring A far faster, A 13 B 4", 4095, 4095);
-        set_rates(4, 1, 13, 2, 15, 2, 1000, 0);
+        set_rates(4, 1, 13, 2, 9, 2, 1000, 0);
         known_answer("ring B fast, A 4 B 6.5", 4095, 4095);
-        set_rates(4, 1, 0, 1, 15, 2, 1000, 0);
+        set_rates(4, 1, 0, 1, 9, 2, 1000, 0);
         known_answer("ring B dead, NB zero", 4095, 4095);
 
         // counts rule, 1 to 12 counts a cycle
-        set_rates(12, 1, 12, 1, 15, 2, 1000, 0);
+        set_rates(12, 1, 12, 1, 9, 2, 1000, 0);
         known_answer("equal rings at 12", 2048, 2048);
-        set_rates(1, 1, 1, 1, 15, 2, 1000, 0);
+        set_rates(1, 1, 1, 1, 9, 2, 1000, 0);
         known_answer("equal rings at 1", 2048, 2048);
-        set_rates(25, 2, 25, 2, 15, 2, 1000, 0);
+        set_rates(25, 2, 25, 2, 9, 2, 1000, 0);
         known_answer("equal rings at 12.5", 4095, 4095);
-        set_rates(7, 8, 7, 8, 15, 2, 1000, 0);
+        set_rates(7, 8, 7, 8, 9, 2, 1000, 0);
         known_answer("equal rings at 0.875", 4095, 4095);
 
         // calibration from the conversion's own counts
-        set_rates(4, 1, 4, 1, 7, 1, WINDOW_HEAD + 64, 2);
-        calibrated_answer("DCO gain 1.5, step +2", 3, 2016);
-        set_rates(4, 1, 4, 1, 7, 1, WINDOW_HEAD + 64, -2);
-        calibrated_answer("DCO gain 0.5, step -2", 1, 2143);
-        set_rates(5, 1, 4, 1, 15, 2, 1000, 0);
+        set_rates(4, 1, 4, 1, 3, 1, WINDOW_HEAD + 64, 2);
+        calibrated_answer("DCO gain 1.5, step +2", 12, 2016);
+        set_rates(4, 1, 4, 1, 3, 1, WINDOW_HEAD + 64, -2);
+        calibrated_answer("DCO gain 0.5, step -2", 4, 2143);
+        set_rates(4, 1, 4, 1, 3, 1, WINDOW_HEAD + 64, 2);
+        calibrated_answer("DCO gain 0.125, step +2", 1, 1670);
+        set_rates(5, 1, 4, 1, 9, 2, 1000, 0);
         calibrated_answer("dead DCO", 0, 4095);
 
         // aborts in every phase
-        set_rates(5, 1, 4, 1, 15, 2, 1000, 0);
+        set_rates(5, 1, 4, 1, 9, 2, 1000, 0);
         known_answer("reference for aborts", 512, 512);
-        set_rates(4, 1, 5, 1, 15, 2, 1000, 0);
+        set_rates(4, 1, 5, 1, 9, 2, 1000, 0);
         for (int phase = 0; phase < 4; phase++) begin
             int at_cycle;
             bit aen_low, quiet;
@@ -397,7 +400,7 @@ module logic_known_tb;
         report("one-cycle EN pulse", aen_rises == rises && den == 0 && dut.ctrl.island_open == 0
                                      && dut.ctrl.state == 2'b00,
                $sformatf("aen rises %0d den %b state %b", aen_rises - rises, den, dut.ctrl.state));
-        set_rates(5, 1, 4, 1, 15, 2, 1000, 0);
+        set_rates(5, 1, 4, 1, 9, 2, 1000, 0);
         known_answer("conversion after pulse", 512, 512);
 
         // reset during a conversion, released with EN high
@@ -417,7 +420,7 @@ module logic_known_tb;
         report("reset released with EN high", aen_rises == rises && den == 0 && done == 0,
                $sformatf("aen rises %0d", aen_rises - rises));
         finish_request();
-        set_rates(4, 1, 5, 1, 15, 2, 1000, 0);
+        set_rates(4, 1, 5, 1, 9, 2, 1000, 0);
         known_answer("conversion after reset", 3277, 3277);
 
         // stopped clock
@@ -435,7 +438,7 @@ module logic_known_tb;
         #200;
         clock_run = 1'b1;
         wait_cycles(10);
-        set_rates(5, 1, 4, 1, 15, 2, 1000, 0);
+        set_rates(5, 1, 4, 1, 9, 2, 1000, 0);
         known_answer("conversion after clock stop", 512, 512);
 
         // global monitors

@@ -127,9 +127,9 @@ check figures_pulsed_gains_over_measured_duty {
 }
 
 check figures_calibration_per_unit {
-    # 3 MHz over six units, and 24 cycles of six units
-    near [dict get $synthetic gain_cal] 0.46875 0.001
-    near [dict get $synthetic cal_counts] [expr {0.46875 * 6 * 24}] 0.2
+    # 3 MHz over eight units, and 20 cycles of eight units
+    near [dict get $synthetic gain_cal] 0.3515625 0.001
+    near [dict get $synthetic cal_counts] [expr {0.3515625 * 8 * 20}] 0.2
 }
 
 check figures_start_power_headroom {

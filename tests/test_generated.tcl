@@ -31,10 +31,10 @@ check core_has_30_error_counters_and_15_dco_counters {
     }
 }
 
-check ring_a_bits_reach_dco_speed_inputs {
+check ring_a_bits_reach_dco_units_first {
     # ring A's error bits ea0..ea14 come before ring B's on the DCO
     set text [core::subckt]
-    if {![regexp {xdco +vrd vdd vss aen cal\n\+ ea0 [^\n]*\n\+ eb0 } $text]} {
+    if {![regexp {xdco +vdd vss aen vref cal\n\+ ea0 [^\n]*\n\+ eb0 } $text]} {
         error "the DCO does not take ea before eb"
     }
     if {![regexp -line {^xca0 +vcnt vss clk clkb hold_r pa0 +ya0 +ea0 +errcnt$} $text]} {

@@ -6,8 +6,8 @@
 # use the same connections with one supply node a block.
 
 namespace eval core {
-    variable blocks {frontend vrail vrail_dco vcro_pair dco clkgen}
-    variable referenced {frontend vrail vrail_dco}
+    variable blocks {frontend vrail vcro_pair dco clkgen}
+    variable referenced {frontend vrail dco}
 }
 
 proc core::bus {prefix {count 15}} {
@@ -30,11 +30,6 @@ proc core::leaves {supply reference ground {inputs {vbe vdiv}} {whole 1}} {
         "* front end and rails" \
         "xfe   [dict get $supply frontend] $vss aen iptat [dict get $reference frontend] vbe vdiv frontend" \
         "xvr   [dict get $supply vrail] $vss aen [dict get $reference vrail] vr vrail"
-    if {$whole} {
-        lappend lines \
-            "* The DCO has a rail of its own, so its load never moves the rings' VR." \
-            "xvrd  [dict get $supply vrail_dco] $vss aen [dict get $reference vrail_dco] vrd vrail"
-    }
     lappend lines \
         "" \
         "* ring pair" \
@@ -47,8 +42,8 @@ proc core::leaves {supply reference ground {inputs {vbe vdiv}} {whole 1}} {
     }
     lappend lines \
         "" \
-        "* DCO, ring A speeds it and ring B slows it" \
-        "xdco  vrd [dict get $supply dco] $vss aen cal" \
+        "* DCO, ring A's units on while ea is high, ring B's while eb is low" \
+        "xdco  [dict get $supply dco] $vss aen [dict get $reference dco] cal" \
         "+ [bus ea]" \
         "+ [bus eb]" \
         "+ [bus pd]" \
