@@ -33,26 +33,24 @@ proc spread {values} {
     return [expr {($high - $low) / abs($mean)}]
 }
 
-# Frequency from a trig/targ time over a number of periods
-proc frequency {span periods} {
-    if {$span <= 0} {
-        error "frequency: span must be positive"
+# Quadratic term of f(vin) per volt of its linear term, from the same three points
+proc curvature_relative {flow fmid fhigh dv} {
+    if {$dv <= 0} {
+        error "curvature_relative: dv must be positive"
     }
-    return [expr {$periods / $span}]
+    if {$fhigh == $flow} {
+        error "curvature_relative: no slope between the outer points"
+    }
+    return [expr {($fhigh - 2.0 * $fmid + $flow) / $dv / ($fhigh - $flow)}]
 }
 
-# Measured values from an ngspice log; a failed measure is left out
-proc read_measures {path} {
-    set result [dict create]
-    set channel [open $path r]
-    foreach line [split [read $channel] "\n"] {
-        if {[regexp {^\s*([a-z_0-9]+)\s*=\s*([-+0-9.eE]+)(\s|$)} $line -> name value]} {
-            if {[string is double -strict $value]} {
-                dict set result $name $value
-            }
-        }
+# Frequencies of both rings from one run's ring-node waveforms
+proc ring_frequencies {base start stop} {
+    set result {}
+    foreach ring {a b} {
+        lassign [measure::read_wrdata ${base}_$ring.txt] times values
+        lappend result [measure::ring_frequency $times $values $start $stop]
     }
-    close $channel
     return $result
 }
 
@@ -60,8 +58,8 @@ proc read_measures {path} {
 
 set vdiv        0.702
 set step        0.050
-set periods     8
-set stop_time   6e-6
+set start_time  1.6e-6
+set stop_time   4.6e-6
 set source_a    1.6e3
 set source_b    14.6e3
 set phase_load  16e-15
@@ -71,15 +69,13 @@ set supplies     {1.62 1.98}
 # ---- deck ------------------------------------------------------------------
 
 proc write_deck {path header temperature supply vin} {
-    global source_a source_b phase_load periods stop_time root
+    global source_a source_b phase_load stop_time root
     set phases_a {}
     set phases_b {}
     for {set k 0} {$k < 15} {incr k} {
         lappend phases_a pa$k
         lappend phases_b pb$k
     }
-    set first 4
-    set last [expr {$first + $periods}]
     set channel [open $path w]
     puts $channel "* charvcro $temperature C $supply V vin $vin"
     puts $channel ".include $header"
@@ -103,15 +99,19 @@ proc write_deck {path header temperature supply vin} {
     puts $channel "rsb   sb    vin_b $source_b"
     puts $channel ""
     puts $channel "XVR   vdd 0 aen vref vr vrail"
-    puts $channel "XP    vr vdd 0 aen vin_a vin_b [join $phases_a] [join $phases_b] vcro_pair"
+    puts $channel "xvco  vr vdd 0 aen vin_a vin_b [join $phases_a] [join $phases_b] vcro_pair"
     foreach node [concat $phases_a $phases_b] {
         puts $channel "Cl$node $node 0 $phase_load"
     }
     puts $channel ""
-    puts $channel ".tran 1n $stop_time 0 1n"
-    foreach ring {a b} {
-        puts $channel ".meas tran span_$ring trig v(p${ring}0) val='vsup/2' rise=$first targ v(p${ring}0) val='vsup/2' rise=$last"
-    }
+    puts $channel ".save v(xvco.na0) v(xvco.nb0)"
+    puts $channel ".tran 1n $stop_time"
+    set base [file rootname $path]
+    puts $channel ".control"
+    puts $channel "run"
+    puts $channel "wrdata ${base}_a.txt v(xvco.na0)"
+    puts $channel "wrdata ${base}_b.txt v(xvco.nb0)"
+    puts $channel ".endc"
     puts $channel ".end"
     close $channel
 }
@@ -127,6 +127,7 @@ proc run_all {jobs limit} {
             set pending [lrange $pending 1 end]
             set base [file rootname $deck]
             file delete -force $base.log $base.rc
+            file delete -force ${base}_a.txt ${base}_b.txt
             exec sh -c "ngspice -b '$deck' > '$base.log' 2>&1; echo \$? > '$base.rc'" &
             lappend running $base
         }
@@ -154,7 +155,7 @@ proc run_all {jobs limit} {
 # ---- main ------------------------------------------------------------------
 
 proc main {argv} {
-    global vdiv step periods temperatures supplies root failures
+    global vdiv step start_time stop_time temperatures supplies root failures
     if {[llength $argv] != 2} {
         puts stderr "usage: tclsh charvcro.tcl CORNER_HEADER CORNER_NAME"
         exit 2
@@ -215,28 +216,37 @@ proc main {argv} {
     run_all $decks $limit
 
     # Table
-    puts [format "%-8s %6s %5s %4s %10s %10s %10s %7s" corner temp vdd ring f_low_MHz f_mid_MHz f_high_MHz K/f_1/V]
+    set frequencies [dict create]
+    foreach condition $conditions {
+        lassign $condition temperature supply
+        foreach offset {-1 0 1} {
+            set base [file join $work "t${temperature}_v${supply}_o${offset}"]
+            if {[catch {ring_frequencies $base $start_time $stop_time} pair]} {
+                puts stderr "charvcro: no frequencies at $temperature C, $supply V, offset $offset: $pair"
+                set failures 1
+            } else {
+                dict set frequencies $temperature $supply $offset $pair
+            }
+        }
+    }
+    puts [format "%-8s %6s %5s %4s %10s %10s %10s %8s %8s" corner temp vdd ring f_low_MHz f_mid_MHz f_high_MHz K/f_1/V curv_1/V]
     set gains [dict create]
     foreach condition $conditions {
         lassign $condition temperature supply
-        foreach ring {a b} {
+        foreach ring {a b} index {0 1} {
             set values {}
             foreach offset {-1 0 1} {
-                set log [file join $work "t${temperature}_v${supply}_o${offset}.log"]
-                set measures [read_measures $log]
-                if {[dict exists $measures span_$ring]} {
-                    lappend values [frequency [dict get $measures span_$ring] $periods]
-                } else {
-                    puts stderr "charvcro: no frequency for ring $ring at $temperature C, $supply V, offset $offset"
-                    set failures 1
+                if {[dict exists $frequencies $temperature $supply $offset]} {
+                    lappend values [lindex [dict get $frequencies $temperature $supply $offset] $index]
                 }
             }
             if {[llength $values] == 3} {
                 lassign $values flow fmid fhigh
                 set gain [kf_relative $flow $fmid $fhigh $step]
+                set bend [curvature_relative $flow $fmid $fhigh $step]
                 dict set gains $ring $temperature $supply $gain
-                puts [format "%-8s %6s %5s %4s %10.4f %10.4f %10.4f %7.4f" $corner $temperature $supply $ring \
-                    [expr {$flow / 1e6}] [expr {$fmid / 1e6}] [expr {$fhigh / 1e6}] $gain]
+                puts [format "%-8s %6s %5s %4s %10.4f %10.4f %10.4f %8.4f %8.4f" $corner $temperature $supply $ring \
+                    [expr {$flow / 1e6}] [expr {$fmid / 1e6}] [expr {$fhigh / 1e6}] $gain $bend]
             }
         }
     }
@@ -274,6 +284,7 @@ proc main {argv} {
 }
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root benches lib measure.tcl]
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     main $argv
 }

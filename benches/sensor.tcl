@@ -51,7 +51,7 @@ proc sensor_deck {path temperature volts} {
         "xloadb  [core::bus pb] vchip 0 counter_inputs15"
 
     lappend lines \
-        ".save v(vbe) v(vdiv) v(pa0) v(pb0) i(vma) i(vmb)" \
+        ".save v(vbe) v(vdiv) v(xvco.na0) v(xvco.nb0) i(vma) i(vmb)" \
         ".tran 1n $stop" \
         ".control" \
         "run" \
@@ -59,8 +59,8 @@ proc sensor_deck {path temperature volts} {
         "meas tran vdiv avg v(vdiv) from=$start to=$stop" \
         "meas tran ia   avg i(vma)  from=$start to=$stop" \
         "meas tran ib   avg i(vmb)  from=$start to=$stop" \
-        "wrdata ring_a.txt v(pa0)" \
-        "wrdata ring_b.txt v(pb0)" \
+        "wrdata ring_a.txt v(xvco.na0)" \
+        "wrdata ring_b.txt v(xvco.nb0)" \
         ".endc" \
         ".end"
     spice::write $path $lines
@@ -86,8 +86,7 @@ proc sensor_run {temperature volts} {
     set result [dict create vbe $vbe vdiv $vdiv ia $ia ib $ib]
     foreach ring {a b} {
         lassign [measure::read_wrdata [file join $run ring_$ring.txt]] times values
-        set edges [measure::crossings $times $values [expr {$volts / 2.0}] rise]
-        dict set result f$ring [measure::frequency $edges $start $stop]
+        dict set result f$ring [measure::ring_frequency $times $values $start $stop]
     }
     dict set result r [measure::reading [dict get $result fa] [dict get $result fb]]
     return $result

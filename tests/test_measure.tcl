@@ -89,6 +89,42 @@ check window_frequency_reversed_window_fails {
     fails {measure::window_frequency {0 1 2 3 4} 3.5 0.25} *after*
 }
 
+check mid_level_follows_own_swing {
+    # a ring node between 0 and 0.95 V crosses at 0.475 V, not at 0.9 V
+    lassign [sine_wave 4.0e6 2.0e-6 1.0e-10 0.475 0.475] times values
+    near [measure::mid_level $times $values 0.2e-6 1.8e-6] 0.475 1e-4
+    lassign [sine_wave 4.0e6 2.0e-6 1.0e-10 1.2 0.3] times values
+    near [measure::mid_level $times $values 0.2e-6 1.8e-6] 1.2 1e-4
+}
+
+check mid_level_uses_window_only {
+    # a start-up step outside the window must not move the level
+    set times  {0 1 2 3 4 5}
+    set values {1.8 1.8 0 1 0 1}
+    near [measure::mid_level $times $values 2 5] 0.5 1e-12
+}
+
+check mid_level_flat_fails {
+    fails {measure::mid_level {0 1 2 3} {0.7 0.7 0.7 0.7} 0 3} *swings*
+    fails {measure::mid_level {0 1 2 3} {0 1 0 1} 5 6} {*no samples*}
+    fails {measure::mid_level {0 1 2 3} {0 1 0 1} 2 1} *after*
+}
+
+check ring_frequency_of_low_swing_node {
+    # at half the supply this node never crosses; its own mid-point does
+    lassign [sine_wave 4.0e6 3.0e-6 2.0e-10 0.45 0.4] times values
+    near [measure::ring_frequency $times $values 0.5e-6 2.9e-6] 4.0e6 40.0
+    fails {measure::frequency [measure::crossings $times $values 0.9 rise] 0.5e-6 2.9e-6} *fewer*
+}
+
+check ring_frequency_scales {
+    # 2 MHz and 6 MHz come out in proportion, so a factor of two is caught
+    lassign [sine_wave 2.0e6 3.0e-6 2.0e-10 0.5 0.45] times values
+    near [measure::ring_frequency $times $values 0.2e-6 2.9e-6] 2.0e6 20.0
+    lassign [sine_wave 6.0e6 3.0e-6 2.0e-10 0.5 0.45] times values
+    near [measure::ring_frequency $times $values 0.2e-6 2.9e-6] 6.0e6 60.0
+}
+
 # ------------------------------------------------------------------
 # Settling
 # ------------------------------------------------------------------

@@ -113,6 +113,36 @@ proc measure::crossings {times values level {edge rise}} {
     return $found
 }
 
+# Mid-point of a waveform's own range over [start, stop]. A ring node
+# swings between VSS and its steering node, so its crossing level must
+# follow that swing rather than half the supply.
+proc measure::mid_level {times values start stop} {
+    if {$stop <= $start} {
+        error "window must end after it starts: $start to $stop"
+    }
+    set low ""
+    set high ""
+    foreach time $times value $values {
+        if {$time < $start || $time > $stop} continue
+        if {$low eq "" || $value < $low} { set low $value }
+        if {$high eq "" || $value > $high} { set high $value }
+    }
+    if {$low eq ""} {
+        error "no samples between $start and $stop"
+    }
+    if {$high - $low < 0.1} {
+        error "waveform swings only [format %.3g [expr {$high - $low}]] V between $start and $stop"
+    }
+    return [expr {0.5 * ($low + $high)}]
+}
+
+# Frequency of a ring node over whole periods inside [start, stop],
+# from rising crossings of the mid-point of its own swing.
+proc measure::ring_frequency {times values start stop} {
+    set level [mid_level $times $values $start $stop]
+    return [frequency [crossings $times $values $level rise] $start $stop]
+}
+
 # Mean frequency over whole periods between the first and last crossing
 # inside [start, stop].
 proc measure::frequency {crossings start stop} {
