@@ -10,7 +10,7 @@ VVP      := $(BUILD)/logic/piatem_logic.vvp
 CORNERS  := tt ss_cold ff_hot
 APT      := tcl tcllib make git gnuplot-nox
 
-.PHONY: all setup netlists logic lint test convert sensor wake powerdown char-vcro char-dco plots signoff pending clean
+.PHONY: all setup netlists logic lint test convert sensor wake powerdown char-vcro char-dco mismatch plots signoff pending clean
 
 all: logic lint
 
@@ -59,6 +59,12 @@ sensor wake powerdown:
 
 char-vcro:
 	@for corner in $(CORNERS); do signoff sim $(CONFIG) charvcro --corner $$corner --out $(BUILD)/charvcro-$$corner || exit 1; done
+
+# Sensor bench at tt with five fixed mismatch seeds. Each sample runs
+# its seven conditions with its own draw and is trimmed on its own
+# 27 and 85 C readings.
+mismatch:
+	signoff sim $(CONFIG) sensor --corner tt --samples 5 -j 3 --out $(BUILD)/mismatch-sensor
 
 char-dco:
 	@for corner in $(CORNERS); do signoff sim $(CONFIG) dcogain --corner $$corner --out $(BUILD)/dcogain-$$corner || exit 1; done

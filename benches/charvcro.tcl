@@ -58,8 +58,8 @@ proc ring_frequencies {base start stop} {
 
 set vdiv        0.702
 set step        0.050
-set start_time  1.6e-6
-set stop_time   4.6e-6
+set start_time  1.3e-6
+set stop_time   3.0e-6
 set source_a    1.6e3
 set source_b    14.6e3
 set phase_load  16e-15
@@ -69,7 +69,7 @@ set supplies     {1.62 1.98}
 # ---- deck ------------------------------------------------------------------
 
 proc write_deck {path header temperature supply vin} {
-    global source_a source_b phase_load stop_time root
+    global source_a source_b phase_load start_time stop_time root
     set phases_a {}
     set phases_b {}
     for {set k 0} {$k < 15} {incr k} {
@@ -98,17 +98,20 @@ proc write_deck {path header temperature supply vin} {
     puts $channel "vsb   sb    0 $vin"
     puts $channel "rsb   sb    vin_b $source_b"
     puts $channel ""
-    puts $channel "XVR   vdd 0 aen vref vr vrail"
-    puts $channel "xvco  vr vdd 0 aen vin_a vin_b [join $phases_a] [join $phases_b] vcro_pair"
+    puts $channel "vmr   vrail vr    0"
+    puts $channel "vmd   vdd   vddp  0"
+    puts $channel "xvr   vdd 0 aen vref vrail vrail"
+    puts $channel "xvco  vr vddp 0 aen vin_a vin_b [join $phases_a] [join $phases_b] vcro_pair"
     foreach node [concat $phases_a $phases_b] {
         puts $channel "Cl$node $node 0 $phase_load"
     }
     puts $channel ""
-    puts $channel ".save v(xvco.na0) v(xvco.nb0)"
+    puts $channel ".save v(xvco.na0) v(xvco.nb0) v(vr) i(vmr) i(vmd)"
     puts $channel ".tran 1n $stop_time"
     set base [file rootname $path]
     puts $channel ".control"
     puts $channel "run"
+    puts $channel "meas tran power avg par('v(vr) * i(vmr) + vsup * i(vmd)') from=$start_time to=$stop_time"
     puts $channel "wrdata ${base}_a.txt v(xvco.na0)"
     puts $channel "wrdata ${base}_b.txt v(xvco.nb0)"
     puts $channel ".endc"
@@ -248,6 +251,25 @@ proc main {argv} {
                 puts [format "%-8s %6s %5s %4s %10.4f %10.4f %10.4f %8.4f %8.4f" $corner $temperature $supply $ring \
                     [expr {$flow / 1e6}] [expr {$fmid / 1e6}] [expr {$fhigh / 1e6}] $gain $bend]
             }
+        }
+    }
+
+    # Pair power at VDIV, rings from VR and buffers from VDD
+    puts ""
+    puts [format "%-8s %6s %5s %8s" corner temp vdd pair_uW]
+    foreach condition $conditions {
+        lassign $condition temperature supply
+        set log [file join $work "t${temperature}_v${supply}_o0.log"]
+        if {[catch {
+            set channel [open $log r]
+            set text [read $channel]
+            close $channel
+            lassign [measure::require $text power] power
+        } problem]} {
+            puts stderr "charvcro: no power at $temperature C, $supply V: $problem"
+            set failures 1
+        } else {
+            puts [format "%-8s %6s %5s %8.2f" $corner $temperature $supply [expr {$power * 1e6}]]
         }
     }
 
