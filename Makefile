@@ -60,11 +60,12 @@ sensor wake powerdown:
 char-vcro:
 	@for corner in $(CORNERS); do signoff sim $(CONFIG) charvcro --corner $$corner --out $(BUILD)/charvcro-$$corner || exit 1; done
 
-# Sensor bench at tt with five fixed mismatch seeds. Each sample runs
+# Sensor bench at tt with five fixed mismatch seeds, one sample at a
+# time because the bench runs three conditions at once. Each sample runs
 # its seven conditions with its own draw and is trimmed on its own
 # 27 and 85 C readings.
 mismatch:
-	signoff sim $(CONFIG) sensor --corner tt --samples 5 -j 3 --out $(BUILD)/mismatch-sensor
+	signoff sim $(CONFIG) sensor --corner tt --samples 5 -j 1 --out $(BUILD)/mismatch-sensor
 
 char-dco:
 	@for corner in $(CORNERS); do signoff sim $(CONFIG) dcogain --corner $$corner --out $(BUILD)/dcogain-$$corner || exit 1; done

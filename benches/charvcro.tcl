@@ -212,7 +212,7 @@ proc main {argv} {
     }
 
     set failures 0
-    set limit 2
+    set limit 3
     if {[info exists ::env(CHARVCRO_JOBS)]} {
         set limit $::env(CHARVCRO_JOBS)
     }

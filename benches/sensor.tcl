@@ -145,7 +145,10 @@ proc sensor_result {run volts} {
 
     foreach ring {a b} {
         lassign [measure::read_wrdata [file join $run ring_$ring.txt]] times values
-        dict set result f$ring [measure::ring_frequency $times $values $start $stop]
+        if {[catch {measure::ring_frequency $times $values $start $stop} frequency]} {
+            error "$name: ring [string toupper $ring]: $frequency"
+        }
+        dict set result f$ring $frequency
     }
     dict set result r [measure::reading [dict get $result fa] [dict get $result fb]]
     return $result

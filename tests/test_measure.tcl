@@ -249,6 +249,33 @@ check supply_shift_needs_two {
     fails {measure::supply_shift {1 0} {0.1}} *two*
 }
 
+check quadratic_fit_exact {
+    # r = 0.01 + 0.8 x + 0.2 x^2 through five points, in either order
+    set xs {-0.12 -0.06 0.0 0.05 0.11}
+    set ys [lmap x $xs {expr {0.01 + 0.8 * $x + 0.2 * $x * $x}}]
+    lassign [measure::quadratic_fit $xs $ys] c0 c1 c2
+    near $c0 0.01 1e-9
+    near $c1 0.8 1e-9
+    near $c2 0.2 1e-9
+    lassign [measure::quadratic_fit [lreverse $xs] [lreverse $ys]] c0 c1 c2
+    near $c2 0.2 1e-9
+}
+
+check quadratic_fit_sign_of_bend {
+    set xs {-1 0 1 2}
+    lassign [measure::quadratic_fit $xs {1 0 1 4}] c0 c1 c2
+    near $c2 1.0 1e-9
+    lassign [measure::quadratic_fit $xs {-1 0 -1 -4}] c0 c1 c2
+    near $c2 -1.0 1e-9
+}
+
+check quadratic_fit_bad_inputs_fail {
+    fails {measure::quadratic_fit {0 1} {0 1}} *three*
+    fails {measure::quadratic_fit {0 1 2} {0 1}} *length*
+    fails {measure::quadratic_fit {1 1 1} {0 1 2}} *parabola*
+    fails {measure::quadratic_fit {0 1 2} {0 x 2}} {*not a number*}
+}
+
 # ------------------------------------------------------------------
 # Code
 # ------------------------------------------------------------------

@@ -338,6 +338,66 @@ proc measure::supply_shift {line readings} {
     return [expr {[lindex $sorted end] - [lindex $sorted 0]}]
 }
 
+# Least-squares parabola through points, as {c0 c1 c2} of c0 + c1 x + c2 x^2.
+proc measure::quadratic_fit {xs ys} {
+    if {[llength $xs] != [llength $ys]} {
+        error "x and y lists differ in length"
+    }
+    if {[llength $xs] < 3} {
+        error "a parabola needs at least three points"
+    }
+
+    # normal equations
+    for {set k 0} {$k <= 4} {incr k} { set sx($k) 0.0 }
+    for {set k 0} {$k <= 2} {incr k} { set sy($k) 0.0 }
+    foreach x $xs y $ys {
+        foreach value [list $x $y] {
+            if {![string is double -strict $value]} {
+                error "not a number: $value"
+            }
+        }
+        for {set k 0} {$k <= 4} {incr k} { set sx($k) [expr {$sx($k) + $x ** $k}] }
+        for {set k 0} {$k <= 2} {incr k} { set sy($k) [expr {$sy($k) + $y * $x ** $k}] }
+    }
+    set matrix {}
+    for {set row 0} {$row <= 2} {incr row} {
+        set line {}
+        for {set column 0} {$column <= 2} {incr column} {
+            lappend line $sx([expr {$row + $column}])
+        }
+        lappend line $sy($row)
+        lappend matrix $line
+    }
+
+    # elimination with partial pivoting
+    for {set pivot 0} {$pivot <= 2} {incr pivot} {
+        set best $pivot
+        for {set row $pivot} {$row <= 2} {incr row} {
+            if {abs([lindex $matrix $row $pivot]) > abs([lindex $matrix $best $pivot])} {
+                set best $row
+            }
+        }
+        if {abs([lindex $matrix $best $pivot]) < 1e-300} {
+            error "points do not determine a parabola"
+        }
+        set swap [lindex $matrix $pivot]
+        lset matrix $pivot [lindex $matrix $best]
+        lset matrix $best $swap
+        for {set row 0} {$row <= 2} {incr row} {
+            if {$row == $pivot} continue
+            set factor [expr {[lindex $matrix $row $pivot] / [lindex $matrix $pivot $pivot]}]
+            for {set column $pivot} {$column <= 3} {incr column} {
+                lset matrix $row $column [expr {[lindex $matrix $row $column] - $factor * [lindex $matrix $pivot $column]}]
+            }
+        }
+    }
+    set result {}
+    for {set row 0} {$row <= 2} {incr row} {
+        lappend result [expr {[lindex $matrix $row 3] / [lindex $matrix $row $row]}]
+    }
+    return $result
+}
+
 # ------------------------------------------------------------------
 # Code
 # ------------------------------------------------------------------
