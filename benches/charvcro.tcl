@@ -232,8 +232,9 @@ proc main {argv} {
             }
         }
     }
-    puts [format "%-8s %6s %5s %4s %10s %10s %10s %8s %8s" corner temp vdd ring f_low_MHz f_mid_MHz f_high_MHz K/f_1/V curv_1/V]
+    puts [format "%-8s %6s %5s %4s %10s %10s %10s %7s" corner temp vdd ring f_low_MHz f_mid_MHz f_high_MHz K/f_1/V]
     set gains [dict create]
+    set bends [dict create]
     foreach condition $conditions {
         lassign $condition temperature supply
         foreach ring {a b} index {0 1} {
@@ -248,9 +249,21 @@ proc main {argv} {
                 set gain [kf_relative $flow $fmid $fhigh $step]
                 set bend [curvature_relative $flow $fmid $fhigh $step]
                 dict set gains $ring $temperature $supply $gain
-                puts [format "%-8s %6s %5s %4s %10.4f %10.4f %10.4f %8.4f %8.4f" $corner $temperature $supply $ring \
-                    [expr {$flow / 1e6}] [expr {$fmid / 1e6}] [expr {$fhigh / 1e6}] $gain $bend]
+                dict set bends $ring $temperature $supply $bend
+                puts [format "%-8s %6s %5s %4s %10.4f %10.4f %10.4f %7.4f" $corner $temperature $supply $ring \
+                    [expr {$flow / 1e6}] [expr {$fmid / 1e6}] [expr {$fhigh / 1e6}] $gain]
             }
+        }
+    }
+
+    # Quadratic term of f(vin) per volt of its linear term
+    puts ""
+    puts [format "%-8s %6s %5s %9s %9s" corner temp vdd curv_a_1/V curv_b_1/V]
+    foreach condition $conditions {
+        lassign $condition temperature supply
+        if {[dict exists $bends a $temperature $supply] && [dict exists $bends b $temperature $supply]} {
+            puts [format "%-8s %6s %5s %9.4f %9.4f" $corner $temperature $supply \
+                [dict get $bends a $temperature $supply] [dict get $bends b $temperature $supply]]
         }
     }
 
