@@ -59,7 +59,7 @@ proc ring_frequencies {base start stop} {
 set vdiv        0.702
 set step        0.050
 set start_time  1.3e-6
-set stop_time   3.0e-6
+set stop_time   2.6e-6
 set source_a    1.6e3
 set source_b    14.6e3
 set phase_load  16e-15
