@@ -288,6 +288,7 @@ proc main {argv} {
     }
 
     # Spread over temperature and over supply
+    set figures {}
     puts ""
     puts [format "%-8s %4s %22s %22s" corner ring K/f_spread_temp_% K/f_spread_supply_%]
     foreach ring {a b} {
@@ -309,9 +310,19 @@ proc main {argv} {
         if {[llength $over_temperature] == [llength $temperatures] && [llength $over_supply] == 3} {
             puts [format "%-8s %4s %22.2f %22.2f" $corner $ring \
                 [expr {100 * [spread $over_temperature]}] [expr {100 * [spread $over_supply]}]]
+            lappend figures \
+                [format "kf_%s = %.4f" $ring [dict get $gains $ring 27 $corner_vdd]] \
+                [format "kf_spread_temperature_%s = %.3f" $ring [expr {100 * [spread $over_temperature]}]] \
+                [format "kf_spread_supply_%s = %.3f" $ring [expr {100 * [spread $over_supply]}]]
         } else {
             set failures 1
         }
+    }
+
+    # Figures at 27 C and the corner's supply
+    puts ""
+    foreach figure $figures {
+        puts $figure
     }
 
     if {$failures} {
