@@ -183,7 +183,11 @@ proc main {argv} {
         exit 2
     }
 
-    set work [file join $root build charvcro $corner]
+    if {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne ""} {
+        set work $::env(SIGNOFF_DIR)
+    } else {
+        set work [file join $root build charvcro $corner]
+    }
     file mkdir $work
 
     # One thread a run
