@@ -10,7 +10,7 @@ VVP      := $(BUILD)/logic/piatem_logic.vvp
 CORNERS  := tt ss_cold ff_hot
 APT      := tcl tcllib make git gnuplot-nox
 
-.PHONY: all setup netlists logic lint test convert sensor powerdown char-vcro char-dco mismatch mismatch-dco plots layout layout-check layout-plot signoff pending clean
+.PHONY: all setup netlists logic lint test convert sensor powerdown char-vcro char-dco mismatch mismatch-sensor mismatch-dco plots layout layout-check layout-plot signoff pending clean
 
 all: logic lint
 
@@ -60,14 +60,20 @@ sensor powerdown:
 char-vcro:
 	@for corner in $(CORNERS); do signoff sim $(CONFIG) charvcro --corner $$corner --out $(BUILD)/charvcro-$$corner || exit 1; done
 
+# Sensor bench and DCO unit gains at tt with five fixed mismatch seeds,
+# one sample at a time because the sensor bench runs three conditions at
+# once. Each sample runs with its own draw and is trimmed on its own 27
+# and 85 C readings.
+mismatch: mismatch-sensor mismatch-dco
+
+mismatch-sensor:
+	signoff sim $(CONFIG) sensor --corner tt --samples 5 -j 1 --out $(BUILD)/mismatch-sensor
+
 char-dco:
 	@for corner in $(CORNERS); do signoff sim $(CONFIG) dcogain --corner $$corner --out $(BUILD)/dcogain-$$corner || exit 1; done
 
-# Five fixed mismatch seeds at tt, each sample on its own figures
-mismatch: mismatch-dco
-
 mismatch-dco:
-	signoff sim $(CONFIG) dcogain --corner tt --samples 5 --out $(BUILD)/mismatch-dco
+	signoff sim $(CONFIG) dcogain --corner tt --samples 5 -j 1 --out $(BUILD)/mismatch-dco
 
 # The datasheet's curves from a whole sign-off run (RUN) and a char-vcro
 # run at tt (CHAR), each the --out folder of its run.

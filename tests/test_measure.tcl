@@ -89,6 +89,42 @@ check window_frequency_reversed_window_fails {
     fails {measure::window_frequency {0 1 2 3 4} 3.5 0.25} *after*
 }
 
+check mid_level_follows_own_swing {
+    # a ring node between 0 and 0.95 V crosses at 0.475 V, not at 0.9 V
+    lassign [sine_wave 4.0e6 2.0e-6 1.0e-10 0.475 0.475] times values
+    near [measure::mid_level $times $values 0.2e-6 1.8e-6] 0.475 1e-4
+    lassign [sine_wave 4.0e6 2.0e-6 1.0e-10 1.2 0.3] times values
+    near [measure::mid_level $times $values 0.2e-6 1.8e-6] 1.2 1e-4
+}
+
+check mid_level_uses_window_only {
+    # a start-up step outside the window must not move the level
+    set times  {0 1 2 3 4 5}
+    set values {1.8 1.8 0 1 0 1}
+    near [measure::mid_level $times $values 2 5] 0.5 1e-12
+}
+
+check mid_level_flat_fails {
+    fails {measure::mid_level {0 1 2 3} {0.7 0.7 0.7 0.7} 0 3} *swings*
+    fails {measure::mid_level {0 1 2 3} {0 1 0 1} 5 6} {*no samples*}
+    fails {measure::mid_level {0 1 2 3} {0 1 0 1} 2 1} *after*
+}
+
+check ring_frequency_of_low_swing_node {
+    # at half the supply this node never crosses; its own mid-point does
+    lassign [sine_wave 4.0e6 3.0e-6 2.0e-10 0.45 0.4] times values
+    near [measure::ring_frequency $times $values 0.5e-6 2.9e-6] 4.0e6 40.0
+    fails {measure::frequency [measure::crossings $times $values 0.9 rise] 0.5e-6 2.9e-6} *fewer*
+}
+
+check ring_frequency_scales {
+    # 2 MHz and 6 MHz come out in proportion, so a factor of two is caught
+    lassign [sine_wave 2.0e6 3.0e-6 2.0e-10 0.5 0.45] times values
+    near [measure::ring_frequency $times $values 0.2e-6 2.9e-6] 2.0e6 20.0
+    lassign [sine_wave 6.0e6 3.0e-6 2.0e-10 0.5 0.45] times values
+    near [measure::ring_frequency $times $values 0.2e-6 2.9e-6] 6.0e6 60.0
+}
+
 # ------------------------------------------------------------------
 # Settling
 # ------------------------------------------------------------------
@@ -211,6 +247,33 @@ check supply_shift_spread {
 
 check supply_shift_needs_two {
     fails {measure::supply_shift {1 0} {0.1}} *two*
+}
+
+check quadratic_fit_exact {
+    # r = 0.01 + 0.8 x + 0.2 x^2 through five points, in either order
+    set xs {-0.12 -0.06 0.0 0.05 0.11}
+    set ys [lmap x $xs {expr {0.01 + 0.8 * $x + 0.2 * $x * $x}}]
+    lassign [measure::quadratic_fit $xs $ys] c0 c1 c2
+    near $c0 0.01 1e-9
+    near $c1 0.8 1e-9
+    near $c2 0.2 1e-9
+    lassign [measure::quadratic_fit [lreverse $xs] [lreverse $ys]] c0 c1 c2
+    near $c2 0.2 1e-9
+}
+
+check quadratic_fit_sign_of_bend {
+    set xs {-1 0 1 2}
+    lassign [measure::quadratic_fit $xs {1 0 1 4}] c0 c1 c2
+    near $c2 1.0 1e-9
+    lassign [measure::quadratic_fit $xs {-1 0 -1 -4}] c0 c1 c2
+    near $c2 -1.0 1e-9
+}
+
+check quadratic_fit_bad_inputs_fail {
+    fails {measure::quadratic_fit {0 1} {0 1}} *three*
+    fails {measure::quadratic_fit {0 1 2} {0 1}} *length*
+    fails {measure::quadratic_fit {1 1 1} {0 1 2}} *parabola*
+    fails {measure::quadratic_fit {0 1 2} {0 x 2}} {*not a number*}
 }
 
 # ------------------------------------------------------------------

@@ -113,6 +113,36 @@ proc measure::crossings {times values level {edge rise}} {
     return $found
 }
 
+# Mid-point of a waveform's own range over [start, stop]. A ring node
+# swings between VSS and its steering node, so its crossing level must
+# follow that swing rather than half the supply.
+proc measure::mid_level {times values start stop} {
+    if {$stop <= $start} {
+        error "window must end after it starts: $start to $stop"
+    }
+    set low ""
+    set high ""
+    foreach time $times value $values {
+        if {$time < $start || $time > $stop} continue
+        if {$low eq "" || $value < $low} { set low $value }
+        if {$high eq "" || $value > $high} { set high $value }
+    }
+    if {$low eq ""} {
+        error "no samples between $start and $stop"
+    }
+    if {$high - $low < 0.1} {
+        error "waveform swings only [format %.3g [expr {$high - $low}]] V between $start and $stop"
+    }
+    return [expr {0.5 * ($low + $high)}]
+}
+
+# Frequency of a ring node over whole periods inside [start, stop],
+# from rising crossings of the mid-point of its own swing.
+proc measure::ring_frequency {times values start stop} {
+    set level [mid_level $times $values $start $stop]
+    return [frequency [crossings $times $values $level rise] $start $stop]
+}
+
 # Mean frequency over whole periods between the first and last crossing
 # inside [start, stop].
 proc measure::frequency {crossings start stop} {
@@ -306,6 +336,66 @@ proc measure::supply_shift {line readings} {
     }
     set sorted [lsort -real $temperatures]
     return [expr {[lindex $sorted end] - [lindex $sorted 0]}]
+}
+
+# Least-squares parabola through points, as {c0 c1 c2} of c0 + c1 x + c2 x^2.
+proc measure::quadratic_fit {xs ys} {
+    if {[llength $xs] != [llength $ys]} {
+        error "x and y lists differ in length"
+    }
+    if {[llength $xs] < 3} {
+        error "a parabola needs at least three points"
+    }
+
+    # normal equations
+    for {set k 0} {$k <= 4} {incr k} { set sx($k) 0.0 }
+    for {set k 0} {$k <= 2} {incr k} { set sy($k) 0.0 }
+    foreach x $xs y $ys {
+        foreach value [list $x $y] {
+            if {![string is double -strict $value]} {
+                error "not a number: $value"
+            }
+        }
+        for {set k 0} {$k <= 4} {incr k} { set sx($k) [expr {$sx($k) + $x ** $k}] }
+        for {set k 0} {$k <= 2} {incr k} { set sy($k) [expr {$sy($k) + $y * $x ** $k}] }
+    }
+    set matrix {}
+    for {set row 0} {$row <= 2} {incr row} {
+        set line {}
+        for {set column 0} {$column <= 2} {incr column} {
+            lappend line $sx([expr {$row + $column}])
+        }
+        lappend line $sy($row)
+        lappend matrix $line
+    }
+
+    # elimination with partial pivoting
+    for {set pivot 0} {$pivot <= 2} {incr pivot} {
+        set best $pivot
+        for {set row $pivot} {$row <= 2} {incr row} {
+            if {abs([lindex $matrix $row $pivot]) > abs([lindex $matrix $best $pivot])} {
+                set best $row
+            }
+        }
+        if {abs([lindex $matrix $best $pivot]) < 1e-300} {
+            error "points do not determine a parabola"
+        }
+        set swap [lindex $matrix $pivot]
+        lset matrix $pivot [lindex $matrix $best]
+        lset matrix $best $swap
+        for {set row 0} {$row <= 2} {incr row} {
+            if {$row == $pivot} continue
+            set factor [expr {[lindex $matrix $row $pivot] / [lindex $matrix $pivot $pivot]}]
+            for {set column $pivot} {$column <= 3} {incr column} {
+                lset matrix $row $column [expr {[lindex $matrix $row $column] - $factor * [lindex $matrix $pivot $column]}]
+            }
+        }
+    }
+    set result {}
+    for {set row 0} {$row <= 2} {incr row} {
+        lappend result [expr {[lindex $matrix $row 3] / [lindex $matrix $row $row]}]
+    }
+    return $result
 }
 
 # ------------------------------------------------------------------
