@@ -164,7 +164,7 @@ set window_start [expr {$release + 2 * $period}]
 set edges [dict create]
 foreach name {ring_a ring_b dco} {
     lassign [measure::read_wrdata [file join $folder $name.txt]] times values
-    set level [measure::midlevel $times $values $window_start $aen_off]
+    set level [measure::mid_level $times $values $window_start $aen_off]
     dict set edges $name [measure::crossings $times $values $level rise]
 }
 set fa [measure::window_frequency [dict get $edges ring_a] $window_start $aen_off]

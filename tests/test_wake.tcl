@@ -32,23 +32,6 @@ proc settling_edges {final tau start stop} {
 }
 
 # ------------------------------------------------------------------
-# Crossing level of a ring node
-# ------------------------------------------------------------------
-
-check midlevel_of_a_swing {
-    set times {}
-    set values {}
-    for {set n 0} {$n <= 200} {incr n} {
-        lappend times [expr {$n * 1e-9}]
-        lappend values [expr {$n < 100 ? 0.0 : 0.45 - 0.45 * cos($n * 0.3)}]
-    }
-    near [measure::midlevel $times $values 100e-9 200e-9] 0.45 0.01
-    # before the ring starts the node does not swing
-    fails {measure::midlevel $times $values 0 90e-9} {*swings only*}
-    fails {measure::midlevel $times $values 300e-9 400e-9} {*no samples*}
-}
-
-# ------------------------------------------------------------------
 # Phase and reading windows
 # ------------------------------------------------------------------
 

@@ -4,25 +4,6 @@
 
 namespace eval measure {}
 
-# Mid-point of a node's swing over [start, stop], the crossing level of
-# a ring's internal node, whose top follows its steering node.
-proc measure::midlevel {times values start stop} {
-    set low {}
-    set high {}
-    foreach time $times value $values {
-        if {$time < $start || $time > $stop} continue
-        if {$low eq "" || $value < $low} { set low $value }
-        if {$high eq "" || $value > $high} { set high $value }
-    }
-    if {$low eq ""} {
-        error "no samples between $start and $stop"
-    }
-    if {$high - $low < 0.1} {
-        error "node swings only [format %.3f [expr {$high - $low}]] V between $start and $stop"
-    }
-    return [expr {0.5 * ($low + $high)}]
-}
-
 # Ring phase in periods at time, interpolated linearly between the
 # crossings that hold it.
 proc measure::phase_at {crossings time} {
