@@ -99,7 +99,7 @@ layout:
 	@for cell in $(DRAWN); do sed '/^C/d' cells/$$cell.spice > $(LAYOUT)/schematic/$$cell.spice; done
 
 layout-check: layout
-	signoff run signoff/vcro_pair.toml --only drc,lvs -D schematics=$(LAYOUT)/schematic
+	signoff run signoff/vcro_pair.toml --only drc,lvs
 
 layout-plot: layout
 	klayout -zz -r layout/vcro_pair_plot.py -rd gds=$(LAYOUT)/vcro_pair.gds -rd png=doc/plots/vcro_pair_layout.png
