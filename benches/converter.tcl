@@ -183,11 +183,21 @@ set vdiv [measure::average $times $vdiv_values $window_start $aen_off]
 if {abs($vbe - $vdiv) < 0.01} {
     error "VBE lies within 10 mV of VDIV, too close to scale the wake band"
 }
+# The front end and the rings stop at aen's fall, so the wake is judged
+# up to it, and the reading windows end at the rings' last edges.
+set awake_times {}
+set awake_values {}
+foreach time $times value $vbe_values {
+    if {$time > $aen_off} break
+    lappend awake_times $time
+    lappend awake_values $value
+}
 set vbe_band [expr {0.5 * $measure::vbe_slope}]
-set vbe_time [measure::settle_time $times $vbe_values $vbe $vbe_band $en_on]
+set vbe_time [measure::settle_time $awake_times $awake_values $vbe $vbe_band $en_on]
 set reading_band [expr {abs($vbe_band * $reading / ($vbe - $vdiv))}]
+set last_edge [expr {min($aen_off, [lindex [dict get $edges ring_a] end], [lindex [dict get $edges ring_b] end])}]
 set windows [measure::reading_windows [dict get $edges ring_a] [dict get $edges ring_b] \
-    $en_on $aen_off [expr {8 * $period}]]
+    $en_on $last_edge [expr {8 * $period}]]
 set reading_time [expr {[measure::valid_time $windows $reading $reading_band] - $en_on}]
 set valid [expr {max($vbe_time, $reading_time)}]
 
