@@ -88,22 +88,22 @@ xcb12  vcnt 0 clk clkb hold_r pb12  yb12  eb12  errcnt
 xcb13  vcnt 0 clk clkb hold_r pb13  yb13  eb13  errcnt
 xcb14  vcnt 0 clk clkb hold_r pb14  yb14  eb14  errcnt
 
-* DCO counters
-xcd0   vcnt 0 clk clkb hold_d pd0   yd0         dcocnt
-xcd1   vcnt 0 clk clkb hold_d pd1   yd1         dcocnt
-xcd2   vcnt 0 clk clkb hold_d pd2   yd2         dcocnt
-xcd3   vcnt 0 clk clkb hold_d pd3   yd3         dcocnt
-xcd4   vcnt 0 clk clkb hold_d pd4   yd4         dcocnt
-xcd5   vcnt 0 clk clkb hold_d pd5   yd5         dcocnt
-xcd6   vcnt 0 clk clkb hold_d pd6   yd6         dcocnt
-xcd7   vcnt 0 clk clkb hold_d pd7   yd7         dcocnt
-xcd8   vcnt 0 clk clkb hold_d pd8   yd8         dcocnt
-xcd9   vcnt 0 clk clkb hold_d pd9   yd9         dcocnt
-xcd10  vcnt 0 clk clkb hold_d pd10  yd10        dcocnt
-xcd11  vcnt 0 clk clkb hold_d pd11  yd11        dcocnt
-xcd12  vcnt 0 clk clkb hold_d pd12  yd12        dcocnt
-xcd13  vcnt 0 clk clkb hold_d pd13  yd13        dcocnt
-xcd14  vcnt 0 clk clkb hold_d pd14  yd14        dcocnt
+* DCO counters, error outputs unused
+xcd0   vcnt 0 clk clkb hold_d pd0   yd0   ed0   errcnt
+xcd1   vcnt 0 clk clkb hold_d pd1   yd1   ed1   errcnt
+xcd2   vcnt 0 clk clkb hold_d pd2   yd2   ed2   errcnt
+xcd3   vcnt 0 clk clkb hold_d pd3   yd3   ed3   errcnt
+xcd4   vcnt 0 clk clkb hold_d pd4   yd4   ed4   errcnt
+xcd5   vcnt 0 clk clkb hold_d pd5   yd5   ed5   errcnt
+xcd6   vcnt 0 clk clkb hold_d pd6   yd6   ed6   errcnt
+xcd7   vcnt 0 clk clkb hold_d pd7   yd7   ed7   errcnt
+xcd8   vcnt 0 clk clkb hold_d pd8   yd8   ed8   errcnt
+xcd9   vcnt 0 clk clkb hold_d pd9   yd9   ed9   errcnt
+xcd10  vcnt 0 clk clkb hold_d pd10  yd10  ed10  errcnt
+xcd11  vcnt 0 clk clkb hold_d pd11  yd11  ed11  errcnt
+xcd12  vcnt 0 clk clkb hold_d pd12  yd12  ed12  errcnt
+xcd13  vcnt 0 clk clkb hold_d pd13  yd13  ed13  errcnt
+xcd14  vcnt 0 clk clkb hold_d pd14  yd14  ed14  errcnt
 
 xloada  ya0 ya1 ya2 ya3 ya4 ya5 ya6 ya7 ya8 ya9 ya10 ya11 ya12 ya13 ya14 0 input_load15
 xloadb  yb0 yb1 yb2 yb3 yb4 yb5 yb6 yb7 yb8 yb9 yb10 yb11 yb12 yb13 yb14 0 input_load15

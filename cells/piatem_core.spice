@@ -61,21 +61,21 @@ xcb12  vcnt vss clk clkb hold_r pb12  yb12  eb12  errcnt
 xcb13  vcnt vss clk clkb hold_r pb13  yb13  eb13  errcnt
 xcb14  vcnt vss clk clkb hold_r pb14  yb14  eb14  errcnt
 
-* DCO counters
-xcd0   vcnt vss clk clkb hold_d pd0   yd0         dcocnt
-xcd1   vcnt vss clk clkb hold_d pd1   yd1         dcocnt
-xcd2   vcnt vss clk clkb hold_d pd2   yd2         dcocnt
-xcd3   vcnt vss clk clkb hold_d pd3   yd3         dcocnt
-xcd4   vcnt vss clk clkb hold_d pd4   yd4         dcocnt
-xcd5   vcnt vss clk clkb hold_d pd5   yd5         dcocnt
-xcd6   vcnt vss clk clkb hold_d pd6   yd6         dcocnt
-xcd7   vcnt vss clk clkb hold_d pd7   yd7         dcocnt
-xcd8   vcnt vss clk clkb hold_d pd8   yd8         dcocnt
-xcd9   vcnt vss clk clkb hold_d pd9   yd9         dcocnt
-xcd10  vcnt vss clk clkb hold_d pd10  yd10        dcocnt
-xcd11  vcnt vss clk clkb hold_d pd11  yd11        dcocnt
-xcd12  vcnt vss clk clkb hold_d pd12  yd12        dcocnt
-xcd13  vcnt vss clk clkb hold_d pd13  yd13        dcocnt
-xcd14  vcnt vss clk clkb hold_d pd14  yd14        dcocnt
+* DCO counters, error outputs unused
+xcd0   vcnt vss clk clkb hold_d pd0   yd0   ed0   errcnt
+xcd1   vcnt vss clk clkb hold_d pd1   yd1   ed1   errcnt
+xcd2   vcnt vss clk clkb hold_d pd2   yd2   ed2   errcnt
+xcd3   vcnt vss clk clkb hold_d pd3   yd3   ed3   errcnt
+xcd4   vcnt vss clk clkb hold_d pd4   yd4   ed4   errcnt
+xcd5   vcnt vss clk clkb hold_d pd5   yd5   ed5   errcnt
+xcd6   vcnt vss clk clkb hold_d pd6   yd6   ed6   errcnt
+xcd7   vcnt vss clk clkb hold_d pd7   yd7   ed7   errcnt
+xcd8   vcnt vss clk clkb hold_d pd8   yd8   ed8   errcnt
+xcd9   vcnt vss clk clkb hold_d pd9   yd9   ed9   errcnt
+xcd10  vcnt vss clk clkb hold_d pd10  yd10  ed10  errcnt
+xcd11  vcnt vss clk clkb hold_d pd11  yd11  ed11  errcnt
+xcd12  vcnt vss clk clkb hold_d pd12  yd12  ed12  errcnt
+xcd13  vcnt vss clk clkb hold_d pd13  yd13  ed13  errcnt
+xcd14  vcnt vss clk clkb hold_d pd14  yd14  ed14  errcnt
 
 .ends piatem_core

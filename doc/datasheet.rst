@@ -15,17 +15,21 @@ without an amplifier, so that the supply does not move their gain.
 
 An opamp-less 1-1 MASH VCO ADC quantizes the rings. Each of the 30 ring
 phases is sampled at 32 MHz by an error-generating 1-bit reset counter,
-whose count bit forms the first-stage output and whose error bit switches a
-unit current of a DCO. Ring A's error bits speed the DCO and ring B's slow
-it, so the DCO's own count carries the first stage's phase error, and the
-filter (YA1 - YB1) + c(1 - z^-1)Y2 leaves second-order shaping. A sinc2
-window of 128 cycles gives D, and the code is
+whose count bit forms the first-stage output and whose error bit steers one
+of thirty identical unit currents into a DCO. Ring A's unit is on while its
+error bit is high and ring B's while its bit is low, so the DCO carries
+15 + EA - EB units and its own count holds the first stage's phase error
+with one gain gD for both rings. The filter (YA1 - YB1) + c(1 - z^-1)Y2,
+with c = 1/gD measured in the same conversion, leaves second-order shaping.
+A sinc2 window of 128 cycles gives D, and the code is
 
    CODE = 2048 - 6144 D / NB,
 
-clamped to 0 and 4095, where NB is ring B's windowed count. The code
-rises with temperature. A ring whose mean count leaves 2 to 6 counts a
-cycle, or an NB of zero, gives 4095, which reads as the hottest code.
+where NB is ring B's windowed count. The code rises with temperature. A
+reading beyond either end of the code's range, a ring whose mean count
+leaves 1 to 12 counts a cycle, an NB of zero or a DCO gain under an eighth
+of a count gives 4095, which reads as the hottest code, so that a dead ring
+or a missing bias trips the chip's foldback.
 
 2. Pins
 =======
@@ -67,15 +71,16 @@ The IP has the following pins.
 ============
 
 A rising EN opens the clock gate and, two cycles later, asserts aen, which
-powers the analog core through its hvt headers. The logic waits 48 cycles
-for the front end and rings to settle. In the last 32 cycles of the wait the
-ring counters are held and the DCO is counted 16 cycles idle and 16 cycles
-with four calibration units on. The counters are then released, two cycles
-are discarded and 128 are accumulated. aen falls as the window closes, and
-the datapath, which has its own enable and is clocked ahead of the analog
-clock gate, divides in 16 cycles. CODE and DONE are set about 200 cycles
-(6.3 us) after EN rises. EN falling before DONE aborts the conversion and
-switches the core off at once.
+powers the analog core through its hvt headers. The ring counters are held
+while the front end, the rings and the DCO start. From cycle 20 after aen
+the DCO is counted for 20 cycles idle, then for 20 cycles with eight
+calibration units on after one settling cycle, and the datapath divides
+the two counts into c in Q8. The ring counters are released at cycle 61,
+two cycles are discarded and 128 are accumulated. aen falls as the window
+closes, and the datapath, which has its own enable and is clocked ahead of
+the analog clock gate, divides in 16 cycles. CODE and DONE are set 213.5
+cycles (6.67 us) after EN rises. EN falling before DONE aborts the
+conversion and switches the core off at once. RST_N low leaves CODE at 4095.
 
 4. Performance
 ==============

@@ -91,6 +91,72 @@ took 42 to 50 minutes, and at tt it gave code 1893 against an ideal of
 against 1892.86). The two settings agree to 1 LSB on this circuit, which
 is about the scatter of a single conversion (section 1.9).
 
+The conversion was then profiled again over its first 0.9 us (decks cut
+from the converter bench at tt, device bypass and ``xtrtol=7``, run with
+six to eight other simulations on the machine, 2026-12-20). Time points
+crowd at the clock edges: 64 % of the 2789 accepted points of the first
+cut lie within 2.5 ns after a clock edge, about 30 points an edge, and the
+rest sit near the 1 ns maximum step between the rings' own edges. The
+table lists the decks. Iterations count every Newton iteration of the
+transient, rejected points included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Accepted / rejected points
+     - Iterations
+     - Time (s)
+   * - first-cut DCO, DCO counters as errcnt
+     - 2789 / 490
+     - 22220
+     - 447
+   * - first-cut DCO, DCO counters as dcocnt
+     - 3426 / 748
+     - 58389
+     - 1059
+   * - as above, FF2 made static with keepers
+     - 3463 / 789
+     - 61053
+     - 1300
+   * - as above, Gear integration
+     - 4828 / 1468
+     - 96042
+     - 1776
+   * - dcocnt, largest step 3 ns
+     - 3488 / 867
+     - 67683
+     - 1044
+   * - steered DCO, DCO counters as errcnt
+     - 2685 / 409
+     - 15408
+     - 400
+   * - steered DCO, errcnt, no device bypass
+     - 2643 / 384
+     - 14061
+     - 406
+   * - steered DCO, DCO counters as dcocnt
+     - 2853 / 466
+     - 29318
+     - 612
+   * - steered DCO, dcocnt with errcnt's phase buffer
+     - 2762 / 439
+     - 23805
+     - 503
+
+The DCO's counter without its error path (``dcocnt``), which the
+specification lists as a block of its own, doubles the Newton iterations
+of the whole core, and the extra time points fall in the half cycle in
+which FF1's master is open. Its phase buffer recovers about a fifth of
+that. The cause was not found: a static FF2, Gear integration and a larger
+maximum step did not help, and device bypass no longer pays on the steered
+DCO. With ``dcocnt`` in the core, the whole sign-off run's conversion at
+ss_cold took 72.6 minutes, and those at tt and ff_hot had not finished
+after 95 minutes, close to the bench's 100-minute time-out (section 1.14).
+The DCO's counters are therefore error counters again, with their error
+outputs unused, and ``dcocnt`` stands in ``signoff/pending`` until the
+cause is found.
+
 1.4 Readings that depend on the measurement window
 ---------------------------------------------------
 
@@ -99,10 +165,15 @@ At ss_cold and 125 C that window held fewer than three rising edges of the
 slowest ring, so the bench stopped. With the window widened to 1.6 to
 3.1 us, the 27 C readings at tt moved by up to 1.1e-3 (0.024591 to 0.024869
 at 1.8 V, 0.024620 to 0.025706 at 1.62 V), which is about 1 C at the
-present K/f. The rings are therefore still drifting after 1.6 us, most
-likely with the rail's large shunt diode, and every sensor figure carries
-that uncertainty until the wake of the rail is shortened. The error after
-trim at tt read 4.32 C with the short window and 3.06 C with the long one.
+present K/f. The error after trim at tt read 4.32 C with the short window
+and 3.06 C with the long one. Both readings were taken on the buffered
+phase, whose 0.2 ns edges fall between 1 ns time steps. On the rings'
+internal nodes, readings over 1.3 to 2.6 us and over 1.6 to 3.1 us agree
+within 5e-5 (about 0.07 C) in every run of the sensor bench at the three
+corners (``signoff sim signoff/piatem.toml sensor --corner C``, schematic),
+so the drift was that artefact and not the rail. The bench now measures
+over 1.3 to 2.6 us on the ring nodes, and gives 2.93 C at tt against
+3.00 C with the long window.
 
 1.5 Wake criterion tighter than the rings' own scatter
 ------------------------------------------------------
@@ -116,7 +187,14 @@ run. The band is now 1 % on every period for both rings and the DCO, as for
 the DCO before. The common drift of the rings cancels in their ratio, and
 the 0.5 C accuracy criterion stays on VBE. On the same waveforms of the
 whole sign-off run the new criterion gives 0.97 us at tt and 0.94 us at
-ff_hot.
+ff_hot. That scatter was the buffered phase's measurement artefact: on the
+rings' internal nodes the periods scatter by about 0.001 % rms (sensor
+bench at tt, 27 C, counters' input gates as load). The wake deck is
+retired, and the converter now judges the wake on its own run: VBE within
+0.5 C of its mean over the window, and the reading over windows of eight
+clock cycles within 0.5 C of its value over the window, with the run's own
+reading over VBE - VDIV scaling the band. The DCO has started once every
+period stays within 1 % of its period in the calibration's idle window.
 
 1.6 Duplicate ring cell
 -----------------------
@@ -191,7 +269,135 @@ unit, and the logic keeps it. The next cut of the DCO must bring the slow
 units' gain to the speed units' and calibrate with one or two units, and
 the source of the rings' frequency scatter (the shared VR and the
 counters' kick-back) must be found before the conversion rows can be
-counted as met with margin.
+counted as met with margin. The 0.2 % period scatter named in the first
+point was the buffered phase's measurement artefact (section 1.5), and
+the converter's ideal is now taken on the rings' internal nodes. The two
+kinds of DCO unit were replaced by one (section 1.11), and c is measured
+in every conversion.
+
+1.10 Ring pair against its design point
+---------------------------------------
+
+On the rings' internal nodes the first circuit's ring pair misses the
+error after trim at ss_cold. The sensor bench gives -2.997, -5.894 and
+-1.355 C at -40 C and +1.104, +0.189 and +1.972 C at 125 C at tt, ss_cold
+and ff_hot (``signoff sim signoff/piatem.toml sensor --corner C``,
+schematic, 1.6 to 3.1 us), and the supply shift is 0.086, 0.074 and
+0.001 C, far inside its limit. ``make char-vcro`` separates the causes
+(section 2.1): the ring's own curvature of f(vin) is small (-0.21 to +0.19
+per volt), but K/f falls with temperature by 10 %, 17 % and 7 % from -40 to
+125 C at tt, ss_cold and ff_hot, because at a fixed steering voltage the
+cell's gain falls roughly as 1/T. That drift adds to the VBE bow at -40 C
+(about -6.3, -9.3 and -4.7 C against a bow of +3.4 C). Three re-sizings
+were tried on the sensor bench and reverted:
+
+* vrail's output mirror from 1:13 to 1:9. The rings' load then sets VR,
+  which fell 0.11 V at ss_cold and took the overdrive with it: 4.76, 10.16
+  and 2.93 C at tt, ss_cold and ff_hot.
+* Ring and pre-charge pfets narrowed from 0.84 to 0.42 um with vrail at
+  1:11. K/f rose to 0.64 per volt, but the reading's quadratic term rose to
+  1.30 of its linear term per volt, 15.4 C at ss_cold.
+* Those pfets widened to 1.68 um with vrail at 1:11. The extra current
+  lowered ring A's steering node, which at ss_cold and 125 C fell below
+  1.6 MHz and left too few edges in the window (about -5.6 C at -40 C from
+  the four other temperatures).
+
+More overdrive lowers the curvature, but K/f of 0.8 per volt at that
+overdrive needs an input weight of about 0.4, and so a VR near 1.6 V at
+ss, 1.62 V and -40 C, beyond the rail's headroom within the rings' input
+current of about 3 uA. The ring pair needs a change of structure, and the
+row error_after_trim stands in ``signoff/pending`` with its best figure.
+
+1.11 DCO with steered units
+---------------------------
+
+The DCO was rebuilt around thirty identical unit currents, one for each
+error bit, and eight more for cal. Each unit's source never stops: its
+current is steered to the ring's steering node vs or to a dump diode, and
+ring B's units are the same cell with the two outputs swapped, so both
+rings switch the same devices. The bias is an lvt nfet whose gate is
+VREF, over a res_high_po, so the VREF pin carries no DC current and no
+second rail is needed. Failures met on the way, each from block decks of
+the DCO that are not kept in the project (schematic):
+
+* An lvt ring of w = 4 um and l = 0.5 um ran at about 2.5 MHz at ff_hot
+  with vs at 0.32 V, from its leakage. The ring uses standard-Vt devices of
+  w = 2.5 and 5 um at l = 0.15 um.
+* The level shifter drew 13.2 uA at 6.6 MHz at tt with its sharpener at
+  l = 1 um and 225 uA at ff_hot with its pull-ups at l = 1 um, from
+  crowbar current at the low vs. The sharpener is at l = 0.5 um and the
+  pull-ups at l = 4 um (7.4 uA at tt, 35 uA at ff_hot).
+* A drain switch alone dumped its source node's charge into vs at each
+  turn-on, which adds to an ea pulse and takes from an eb pulse. The
+  steered pair keeps the source node still.
+* Ring B's switch driven straight from eb turned at about 0.25 V on vs,
+  so slow eb edges stretched its pulses (pulsed ea/eb ratio 0.966 at tt).
+  Both switch gates now come from the unit's own two inverters (0.975).
+* After aen the ring sat at its DC point for up to 1.4 us at ss_cold,
+  because every stage rises together from the clamped state. An nfet
+  capacitor from aen onto n0 kicks it, and it now starts 0.34 to 0.55 us
+  after aen.
+* The dcogain bench's fixed 15.6 ns pulses held a near-constant phase to a
+  ring idling near a quarter of the clock and gave pulsed ratios of 0.966
+  at tt and 0.934 at ss_cold. The bench now drives seeded pulses of random
+  width that end on the clock edge, and takes the duty over the ring's own
+  periods.
+
+``make char-dco`` gives an ea and an eb unit gain within 1 % (static) and
+2.4 % (pulsed) at every corner (section 2.4). Steering keeps every unit
+drawing current, so the DCO takes 37.6 uW at tt against its 40 uW budget.
+
+1.12 Calibration window against the DCO's gain
+-----------------------------------------------
+
+The steered DCO has a nearly linear f(I), so with fifteen units on at
+idle one unit moves it by only 0.45, 0.28 and 0.61 count a cycle at tt,
+ss_cold and ff_hot. Six cal units gave 39.6 counts of difference over 24
+cycles at ss_cold, under the 40 that keep c within 5 %, and 24-cycle
+windows would have stretched the wait beyond 64 cycles. The DCO now
+switches eight cal units, and the logic counts it idle over 20 intervals
+from cycle 20 after aen and loaded over 20 more after one settling
+interval (44.5 counts at ss_cold from the char-dco gain), and releases the
+rings at cycle 61. A DCO gain under an eighth of a count a unit and cycle,
+which would put c above 8, gives code 4095.
+
+1.13 Drawn ring pair
+--------------------
+
+The ring pair is drawn by ``layout/vcro_pair.tcl`` from the kit's device
+generators in Magic. Failures met on the way:
+
+* Magic loaded the previous run's cells and painted over them, which
+  doubled contacts. The script deletes its old output first.
+* A via1 painted on an mcon broke the mcon up, which gave spacing errors
+  and could lose a short gate's only contact. Each via sits beside its
+  contact on a short metal1 bridge.
+* A body stripe at a tap's centre collided with a short device's gate
+  stripe (met2.2). The body is taken from the low end of the left tap.
+* via2 pads wider than 0.3 um metal3 tracks made notches (met3.2). Metal3
+  tracks are 0.42 um and metal2 stripes 0.38 um.
+* A cell placed by its bounding box instead of its origin left top-level
+  wires off its tracks. The script records each cell's bounding box.
+* LVS refuses the schematic's estimated wire capacitors, so ``make
+  layout`` writes copies of the drawn cells without them, which
+  ``signoff/vcro_pair.toml`` reads.
+* Ring-node tracks that ran the full slice height carried 91 fF (127 fF on
+  the three longest) and slowed the rings. The ring-node devices now sit
+  next to the routing channel and the tracks end at their vias: 35 to
+  38 fF, and 64 to 67 fF on the three nodes routed across the array
+  (capacitance-only extraction through signoff).
+
+Even so the drawn pair runs at 2.33 MHz at tt against the schematic's
+4.01 MHz, because the schematic estimated 2 fF on a ring node and 30 fF on
+a steering node where the layout has about 40 fF and 600 fF (section 2.6).
+The models configuration therefore still simulates the schematic, and the
+ring pair's next design must take the drawn loads in before its layout
+key is set.
+
+1.14 Run time of the sign-off run
+---------------------------------
+
+RUN_TIME_PLACEHOLDER
 
 2. Characterisation records
 ===========================
@@ -284,13 +490,57 @@ remaining bow is what the sensor bench's error after trim shows (section
 above the 0.47 per volt that the sensor bench gives as the average over
 -40 to 125 C (a reading change of 0.1109 for 0.2347 V of VBE - VDIV).
 
+Those runs timed the rings on the buffered phase. ``make char-vcro`` on the
+rings' internal nodes, at the three corners (``signoff sim
+signoff/piatem.toml charvcro --corner C``, schematic, 7 to 10 minutes
+each), gives the table below for ring A; ring B agrees within about 2 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - K/f at 27 C, A / B (1/V)
+     - K/f at -40 / 27 / 85 / 125 C, A (1/V)
+     - Spread over temperature, A / B
+     - Spread over supply, A / B
+     - Curvature of f(vin) (1/V)
+     - Pair power at 27 C
+   * - tt
+     - 0.518 / 0.517
+     - 0.557 / 0.518 / 0.503 / 0.503
+     - 10.3 / 10.0 %
+     - 0.57 / 0.29 %
+     - -0.11 to +0.19
+     - 31.9 uW
+   * - ss_cold
+     - 0.542 / 0.546
+     - 0.604 / 0.542 / 0.517 / 0.511
+     - 17.3 / 16.9 %
+     - 0.39 / 0.73 %
+     - -0.21 to -0.06
+     - 27.2 uW
+   * - ff_hot
+     - 0.505 / 0.493
+     - 0.530 / 0.505 / 0.496 / 0.501
+     - 6.7 / 5.8 %
+     - 0.01 / 0.40 %
+     - -0.20 to +0.01
+     - 43.3 uW
+
+Ring A runs at 4.92 and 3.07 MHz at -40 and 125 C at tt, 4.39 and
+2.83 MHz at ss_cold and 5.38 and 3.29 MHz at ff_hot, 2.6 to 5.0 counts a
+cycle.
+
 2.2 VBE and readings at typical
 -------------------------------
 
 The sensor bench at tt, in the whole sign-off run of the first circuit
 (schematic), printed the following. The rings source about 2 uA into
 each input, which lifts VBE some 8 to 13 mV above the kit's table and VDIV
-to about 0.73 V.
+to about 0.73 V. That run timed the rings on the buffered phase, so its
+frequencies and errors are left out here. The error after trim on the
+rings' internal nodes is given from the sensor bench at tt (``signoff sim
+signoff/piatem.toml sensor --corner tt``, schematic, 1.6 to 3.1 us).
 
 .. list-table::
    :header-rows: 1
@@ -298,39 +548,56 @@ to about 0.73 V.
    * - T (C)
      - VBE (V)
      - VDIV (V)
-     - fA / fB (MHz)
      - i(vin_a) / i(vin_b) (uA)
      - Error after trim (C)
    * - -40
      - 0.8589
      - 0.7405
-     - 5.2699 / 4.9188
      - -1.98 / -3.48
-     - -3.06
+     - -3.00
    * - 0
      - 0.7986
      - 0.7345
-     - 4.5060 / 4.3149
      - -2.10 / -3.02
-     - -2.25
+     - -0.55
    * - 27
      - 0.7565
      - 0.7302
-     - 4.0753 / 3.9764
      - -2.16 / -2.70
      - 0
    * - 85
      - 0.6632
      - 0.7204
-     - 3.3302 / 3.3763
      - -2.24 / -1.97
      - 0
    * - 125
      - 0.5969
      - 0.7133
-     - 2.9119 / 3.0317
      - -2.27 / -1.47
-     - -1.02
+     - +1.10
+
+The loaded VBE and its bow after a linear trim at 27 and 85 C are nearly
+the same at every corner (sensor bench at each corner, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VBE at -40 / 0 / 27 / 85 / 125 C (V)
+     - Slope (mV/C)
+     - Bow at -40 / 0 / 125 C (C)
+   * - tt
+     - 0.85886 / 0.79855 / 0.75652 / 0.66324 / 0.59690
+     - -1.608
+     - +3.37 / +0.87 / +1.25
+   * - ss_cold
+     - 0.85967 / 0.79925 / 0.75715 / 0.66362 / 0.59705
+     - -1.613
+     - +3.43 / +0.89 / +1.28
+   * - ff_hot
+     - 0.85731 / 0.79697 / 0.75494 / 0.66171 / 0.59552
+     - -1.607
+     - +3.31 / +0.85 / +1.18
 
 At 27 C the input currents were -2.15 / -2.68 uA at 1.62 V and -2.17 /
 -2.70 uA at 1.98 V. The currents differ between the rings by up to 1.5 uA
@@ -354,7 +621,234 @@ second largest error term after the ring pair's K/f drift.
      - Weak-inversion shunt rail, R1/R2 80/30 kohm, sharpener at l = 1
      - error_max_c 3.06 C (tt), 2.78 C (ss_cold), 3.24 C (ff_hot);
        supply_shift_c 1.26 C (tt), 1.30 C (ss_cold), 1.59 C (ff_hot),
-       from the sensor bench of the whole sign-off run
+       from the sensor bench of the whole sign-off run, on the buffered
+       phase
+   * - 3
+     - Attempt 2 measured on the rings' internal nodes over 1.3 to 2.6 us
+       (no change of the circuit)
+     - error_max_c 2.93 C (tt), 6.00 C (ss_cold), 1.93 C (ff_hot);
+       supply_shift_c 0.081 C (tt), 0.019 C (ss_cold), 0.020 C (ff_hot),
+       from the sensor bench of the whole sign-off run of this landing
+   * - 4
+     - vrail mirror 1:9
+     - 4.76 C (tt), 10.16 C (ss_cold), 2.93 C (ff_hot)
+   * - 5
+     - Ring and pre-charge pfets 0.42 um, vrail 1:11
+     - 15.38 C (ss_cold)
+   * - 6
+     - Ring and pre-charge pfets 1.68 um, vrail 1:11
+     - ss_cold failed: ring A below 1.6 MHz at 125 C
 
-The error after trim now meets its 4.0 C limit at the three corners, but
-not the 2.0 C stretch, and the supply shift misses 1.5 C at ff_hot.
+The supply shift is met with a wide margin at every corner. The error after
+trim is met at tt and ff_hot and missed at ss_cold, where attempt 3, the
+circuit of attempt 2, is the best figure (section 1.10).
+
+2.4 DCO unit gains
+------------------
+
+``make char-dco`` drives the DCO's error bits through kit-device drivers,
+loads its phases with the counters' input gates and times it on its ring
+node n0. Gains are in counts a unit and cycle; the pulsed gains come from
+seeded pulses of random width that end on the clock edge (``signoff sim
+signoff/piatem.toml dcogain --corner C``, schematic, with six cal units;
+the cal gain is per unit).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Idle (MHz)
+     - ea / eb static
+     - ea / eb pulsed
+     - Cal, per unit
+     - Start after aen (us)
+     - Power (uW)
+   * - tt
+     - 8.048
+     - 0.4494 / 0.4534
+     - 0.4502 / 0.4582
+     - 0.4428
+     - 0.506
+     - 37.6
+   * - ss_cold
+     - 4.889
+     - 0.2780 / 0.2795
+     - 0.2805 / 0.2876
+     - 0.2749
+     - 0.551
+     - 17.8
+   * - ff_hot
+     - 7.087
+     - 0.6092 / 0.6146
+     - 0.6182 / 0.6198
+     - 0.5950
+     - 0.337
+     - 72.4
+
+The ea and eb gains agree within 1 % static and 2.4 % pulsed. With 23 units
+on (15 and eight cal units) the DCO runs at 11.80, 7.22 and 12.12 MHz
+(11.1, 6.8 and 11.4 counts a cycle), and with seven at 4.07, 2.44 and
+1.74 MHz, inside 1 to 12 counts a cycle. Its sources keep 1.04, 0.69 and
+1.38 V of headroom at 23 units. A DCO alone in power-down at ff, 1.98 V and
+125 C drew 0.47 nA (a block deck that is not kept).
+
+2.5 Mismatch at typical
+-----------------------
+
+``make mismatch`` runs the DCO's unit gains and the sensor bench at tt with
+five fixed seeds, one sample at a time. The DCO samples (``signoff sim
+signoff/piatem.toml dcogain --corner tt --samples 5``, schematic, fixed
+15.6 ns pulses) gave the following.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - Idle (MHz)
+     - ea / eb static
+     - ea / eb pulsed
+     - Cal, per unit
+   * - 1
+     - 8.049
+     - 0.4502 / 0.4296
+     - 0.4509 / 0.4354
+     - 0.4463
+   * - 2
+     - 8.137
+     - 0.4598 / 0.4319
+     - 0.4564 / 0.4469
+     - 0.4421
+   * - 3
+     - 8.096
+     - 0.4632 / 0.4296
+     - 0.4622 / 0.4318
+     - 0.4377
+   * - 4
+     - 7.810
+     - 0.4264 / 0.4284
+     - 0.4272 / 0.4354
+     - 0.4179
+   * - 5
+     - 8.389
+     - 0.4546 / 0.4781
+     - 0.4469 / 0.4782
+     - 0.4485
+
+One ea unit against one eb unit scatters by 5.3 % (sigma of the static
+ratio), which over fifteen units a ring should average to about 1.4 %; the
+sum of fifteen units was not simulated. The sensor bench's mismatch run
+(``make mismatch-sensor``) finished three of its five samples: error after
+trim 2.62, 3.06 and 2.91 C against 2.93 C nominal, supply shift 0.077,
+0.058 and 0.032 C, each sample trimmed on its own 27 and 85 C readings. The
+last two samples were not run.
+
+2.6 Extracted ring pair
+-----------------------
+
+``signoff/vcro_pair.toml`` checks the drawn pair alone: DRC, LVS against
+the schematic without its wire estimates, extraction of capacitance, and
+ring B's f0 at VDIV on its own node against 1 to 12 counts a cycle. Its rail
+is vrail's Thevenin equivalent at the pair's load at each corner (1.3066 V
+and 9.48 kohm at tt), because vrail is not drawn. Ring B's f0 and K/f over
+50 mV at VDIV:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Schematic f0 (MHz)
+     - Schematic K/f (1/V)
+     - Extracted f0 (MHz)
+     - Extracted K/f (1/V)
+   * - tt
+     - 4.009
+     - 0.401
+     - 2.334
+     - 0.453
+   * - ss_cold
+     - 4.402
+     - 0.491
+     - 2.391
+     - 0.567
+   * - ff_hot
+     - 3.304
+     - 0.387
+     - 2.066
+     - 0.419
+
+The drawn pair is 472 by 141.5 um. Its ring nodes carry 35 to 38 fF of
+wiring (64 to 67 fF on the three routed across the array), each cell's
+internal nodes 6 to 10 fF, the phases 19 fF and each steering node about
+600 fF. The schematic with those loads gives 2.418 MHz and 0.445 per volt
+at tt, within 3.6 % of the extracted pair. ``make crossover`` has not been
+run.
+
+2.7 Crossed corners
+-------------------
+
+Each block's shortest bench was run once, outside CI, at four crossings
+that the specification's ranges allow, from a scratch configuration with
+the benches of ``signoff/piatem.toml`` and the corners below (``signoff sim
+build/crossed.toml BENCH --corner NAME -j 1``, schematic). The sensor bench
+sweeps its own temperatures at each crossing's process, supply and
+passives.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (limit)
+     - ss, 1.98 V, -40 C, passives high
+     - ff, 1.62 V, 125 C, passives low
+     - ss, 1.62 V, -40 C, passives low
+     - ff, 1.98 V, 125 C, passives high
+   * - Error after trim (4.0 C)
+     - 5.05 C at -40 C, unmet
+     - 1.95 C
+     - 7.02 C at -40 C, unmet
+     - 3.28 C
+   * - Supply shift (1.5 C)
+     - 0.019 C
+     - 0.019 C
+     - 0.117 C
+     - 0.013 C
+   * - Ring counts a cycle (1 to 12)
+     - 2.5 to 4.5
+     - 2.9 to 5.4
+     - 2.7 to 4.9
+     - 2.6 to 4.8
+   * - Reading's curvature (per volt)
+     - +0.53
+     - +0.21
+     - +0.64
+     - +0.04
+   * - DCO idle (MHz)
+     - 5.71
+     - 6.66
+     - 6.11
+     - 4.75
+   * - DCO ea/eb ratio, static / pulsed (3 %)
+     - 0.995 / 0.970
+     - 0.983 / 1.014
+     - 1.023 / 0.957
+     - 0.995 / 1.033
+   * - DCO start after aen
+     - 0.50 us
+     - 0.52 us
+     - 0.46 us
+     - 0.65 us
+   * - Power-down current (2 uA)
+     - 0.0003 uA
+     - 0.034 uA
+     - 0.0003 uA
+     - 0.043 uA
+
+Every block works at every crossing. The error after trim fails at both
+slow crossings for the cause of section 1.10, and low passives make it
+worse; it is listed in ``signoff/pending`` with the ring pair. The static
+ea/eb ratio is within 2.3 % everywhere, but the pulsed ratio misses 3 % at
+three crossings. Each pulsed window of the dcogain bench holds only three
+to six ring periods, whose lengths scatter by 1 to 1.5 % against a shift of
+3 to 5 %, so the bench's resolution is the likely cause; longer pulsed
+windows must settle it, and it is listed too. At ff, 1.98 V and 125 C
+with high passives the DCO runs at 0.88 MHz on seven units, about two
+periods in that window.

@@ -6,7 +6,9 @@ PIATEM design review record
 ========
 
 The plan of the PIATEM core was reviewed twice before and during the first
-circuit, by reading and hand calculation against the specification. Each
+circuit, by reading and hand calculation against the specification. The
+first circuit and the revised plan were then reviewed in turn (sections 4
+and 5), from its netlists, benches and one run of each bench. Each
 finding below gives the failing case, its severity, the fix taken into the
 design and the test or run that covers it. A cover that does not exist yet is
 marked as such, and its part stands in ``signoff/pending``.
@@ -182,3 +184,142 @@ first circuit was built.
        bench.
      - not built
      - no
+
+4. Review of the first circuit
+==============================
+
+The first circuit was reviewed from its netlists and benches and from one
+run of each bench at one corner, with a sensor deck rerun with the rings'
+internal nodes saved. The findings below carry the numbers R1 to R7.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 22 6
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - R1
+     - CI took 7184 s of the 7200 s a landing allows, and the conversions,
+       listed last in the locked rows, started last.
+     - blocker
+     - The locked rows list the conversions first and read the wake from
+       the converter, so the wake deck is retired. The conversion was
+       profiled (design notes 1.3 and 1.14).
+     - ``.ci/run`` prints its elapsed minutes
+     - yes; the 60-minute budget is not reached (design notes 1.14)
+   * - R2
+     - Ring frequencies timed on the buffered phase, whose 0.2 ns edges fall
+       between 1 ns steps, scatter a period by 0.15 % and moved single
+       temperatures by up to 2.1 C.
+     - major
+     - Every ring and DCO frequency is timed on the ring's internal node at
+       the mid-point of its own swing.
+     - sensor, converter, char-vcro and char-dco benches;
+       ``tests/test_measure.tcl`` and ``tests/test_wake.tcl``
+     - yes
+   * - R3
+     - The DCO's speed and slow units had unequal gains (0.89 and 1.17 at
+       tt, 0.44 and 1.22 at ss_cold), so each ring's first-stage error was
+       cancelled with a different, wrong gain.
+     - blocker
+     - Thirty identical steered units, ring A's on while ea is high and ring
+       B's while eb is low, and eight cal units of the same kind.
+     - ``make char-dco`` (ea and eb gains within 3 % at every corner)
+     - yes
+   * - R4
+     - K/f of 0.40 to 0.52 per volt against KVCO near f0 per volt, and the
+       reading's curvature (0.36, 0.58 and 0.20 per volt) sets the error at
+       -40 C, -5.96 C at ss_cold.
+     - blocker
+     - K/f of at least 0.8 per volt and curvature under 0.25 per volt at
+       every corner. Three re-sizings failed (design notes 1.10); the ring
+       pair needs a change of structure.
+     - row error_after_trim; ``make char-vcro``
+     - yes; the row is unmet at ss_cold and pending
+   * - R5
+     - A second vrail only biased the DCO, 51 uW.
+     - minor
+     - The DCO's bias is an lvt nfet on VREF over a res_high_po, with no DC
+       current from the pin.
+     - row active_power, with the converter's power by block
+     - yes
+   * - R6
+     - The DCO's counters carried an unused error path.
+     - minor
+     - ``dcocnt`` (FF1, FF2 and the count XOR) was built, but it doubled
+       the Newton iterations of the whole conversion, so the core keeps
+       error counters on the DCO until the cause is found (design notes
+       1.3).
+     - ``tests/test_generated.tcl`` counts 45 counters
+     - no; listed in ``signoff/pending``
+   * - R7
+     - The supply shift at ff_hot was unmet at 1.59 C.
+     - major
+     - The figure was R2's artefact: on the ring nodes it is 0.08, 0.07 and
+       0.001 C at tt, ss_cold and ff_hot.
+     - row supply_shift
+     - yes
+
+5. Review of the revised plan
+=============================
+
+The plan as revised after the first circuit was reviewed once more against
+the specification. Its findings carry the numbers R8 to R12.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 22 6
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - R8
+     - A clock gate that opens only while EN is high never sees EN fall,
+       and reset put CODE at 0, the coldest code.
+     - major
+     - The island is clocked while EN differs from its synchronised copy
+       (already so in the RTL), and CODE resets to 4095.
+     - logic testbench reset, abort and DONE cases
+     - yes
+   * - R9
+     - 16-cycle windows with two cal units give 32 +/- 2 counts, 6 to 12 %
+       of error in c, and the idle window opened before the DCO settled.
+     - major
+     - Windows of 20 cycles from cycle 20 after aen with eight cal units
+       (about 44 counts at ss_cold) and a rise of cal at cycle 40; the
+       rings are released at cycle 61.
+     - logic testbench calibration cases; the converter prints the DCO's
+       start, the idle window's opening and its measured gain
+     - yes
+   * - R10
+     - One unit where two were meant (ring A's error reached the DCO only
+       while ring B's matching bit was high), and the filter's pairing of
+       Y1 and (1 - z^-1)Y2 across cycles left about 0.5 LSB rms.
+     - major
+     - Thirty units, one for each error bit. The pairing is to be chosen
+       on the model.
+     - ``tests/test_generated.tcl`` checks the DCO's ports; the model is
+       not built
+     - partly
+   * - R11
+     - A reading above +1/3 clamped to code 0, so an open pnp read as
+       extreme cold, and the 2-to-6 counts rule could trip healthy rings.
+     - major
+     - Any reading out of range gives 4095, and the counts rule is 1 to 12
+       counts a cycle.
+     - logic testbench range, counts and far-faster-ring cases
+     - yes
+   * - R12
+     - The CI budget rested on a conversion time that no run had shown.
+     - major
+     - Five conversions in the locked rows, the wake from the converter,
+       and the conversion profiled before the budget is taken as met.
+     - ``.ci/run`` prints its elapsed minutes
+     - yes; the budget is not reached

@@ -23,11 +23,10 @@ check powerdown_deck_is_current {
     }
 }
 
-check core_has_30_error_counters_and_15_dco_counters {
-    equal [regexp -all -line {^xc\S+ .* errcnt$} [core::subckt]] 30
-    equal [regexp -all -line {^xc\S+ .* dcocnt$} [core::subckt]] 15
-    if {![regexp -line {^xcd14 +vcnt vss clk clkb hold_d pd14 +yd14 +dcocnt$} [core::subckt]]} {
-        error "the last DCO counter is not a dcocnt on pd14"
+check core_has_45_counters {
+    equal [regexp -all -line {^xc\S+ .* errcnt$} [core::subckt]] 45
+    if {![regexp -line {^xcd14 +vcnt vss clk clkb hold_d pd14 +yd14 +ed14 +errcnt$} [core::subckt]]} {
+        error "the last DCO counter is not on pd14 under hold_d"
     }
 }
 

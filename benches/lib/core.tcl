@@ -53,17 +53,20 @@ proc core::leaves {supply reference ground {inputs {vbe vdiv}} {whole 1}} {
         "* clock and the counters' switched rail" \
         "xclk  [dict get $supply clkgen] $vss aen clk_in clk clkb vcnt clkgen"
 
-    foreach {ring phase label} {a pa "ring A counters" b pb "ring B counters"} {
+    # The DCO's counters are error counters whose error outputs drive
+    # nothing: a counter without the error path doubled the Newton
+    # iterations of the whole conversion (design notes, transient run time).
+    set counters {
+        a hold_r pa "ring A counters"
+        b hold_r pb "ring B counters"
+        d hold_d pd "DCO counters, error outputs unused"
+    }
+    foreach {ring hold phase label} $counters {
         lappend lines "" "* $label"
         for {set i 0} {$i < 15} {incr i} {
-            lappend lines [format "xc%-4s vcnt %s clk clkb hold_r %-5s %-5s %-5s errcnt" \
-                $ring$i $vss $phase$i y$ring$i e$ring$i]
+            lappend lines [format "xc%-4s vcnt %s clk clkb %s %-5s %-5s %-5s errcnt" \
+                $ring$i $vss $hold $phase$i y$ring$i e$ring$i]
         }
-    }
-    lappend lines "" "* DCO counters"
-    for {set i 0} {$i < 15} {incr i} {
-        lappend lines [format "xc%-4s vcnt %s clk clkb hold_d %-5s %-5s       dcocnt" \
-            d$i $vss pd$i yd$i]
     }
     return $lines
 }
