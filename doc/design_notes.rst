@@ -397,7 +397,15 @@ key is set.
 1.14 Run time of the sign-off run
 ---------------------------------
 
-RUN_TIME_PLACEHOLDER
+The whole sign-off run of 2026-12-20 at commit 723aa09 (``.ci/run`` in a
+fresh clone, with ``dcocnt`` in the core, and three more simulations of
+other work on the machine for its first 50 minutes) started its five
+conversions first, beside the three sensor corners, whose bench then ran
+three conditions at a time, and the drawn pair's configuration. The
+conversion at ss_cold took 72.6 minutes; those at tt and ff_hot, and the
+two at 27 C for the model-agreement row, had not finished after 95
+minutes, and the run was stopped. The sensor bench now runs one condition
+at a time in CI, and the DCO's counters are error counters again (above).
 
 2. Characterisation records
 ===========================

@@ -26,7 +26,29 @@ count, so it rises with temperature, and any reading out of range gives
 
 ## Results
 
-RESULTS_PLACEHOLDER
+The table below gives the figures of the whole sign-off run of 2026-12-20
+(`.ci/run` in a fresh clone, schematic netlists; the drawn ring pair is
+checked in its own configuration and not yet simulated in the core). The
+limits are the specification's.
+
+| Row | Figure | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|---|
+| error after trim | sensor.error_max_c | 4.0 C | 2.93 | 6.00 | 1.93 | unmet at ss_cold, pending |
+| supply shift | sensor.supply_shift_c | 1.5 C | 0.081 | 0.019 | 0.020 | met |
+| wake time | converter.valid_us | 2.0 us | RUN | RUN | RUN | |
+| DCO start | converter.dco_start_us | 2.0 us | RUN | RUN | RUN | |
+| power-down current | powerdown.idd_ua | 2.0 uA | | | 0.043 | met, stretch 0.5 uA met |
+| conversion at typical | converter.code_error_lsb | 2 LSB | RUN | | | |
+| conversion | converter.code_error_lsb | 4 LSB | RUN | RUN | RUN | |
+| active power | converter.power_uw | 450 uW | RUN | | | |
+| noise | noise.rms_c | 0.15 C | | | | not built |
+| model agreement | converter.model_error_c | 0.5 C | | | | not built |
+| logic bench, reset, slack, routing | logic.*, flow.* | | | | | not built |
+
+The drawn ring pair (`signoff/vcro_pair.toml`) passes DRC, LVS, extraction,
+its f0 row on the extracted netlist and its planted layout fault; it runs
+at 2.33 MHz at tt against the schematic's 4.01 MHz, so the core still
+simulates the schematic.
 
 The open rows and every part not built yet are listed in
 `signoff/pending`, which CI prints on every run.
