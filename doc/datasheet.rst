@@ -86,13 +86,10 @@ conversion and switches the core off at once. RST_N low leaves CODE at 4095.
 ==============
 
 The figures below are from schematic simulations of the transistor core in
-ngspice; no layout has been drawn. Each names its bench, and the limits are
-the specification's. A run that did not finish is reported as such.
-
-The figures come from the bench logs of the whole sign-off run of
-2026-12-20, from a fresh clone (``.ci/run``), with device bypass in the
-converter bench. That run had not finished its last conversion (for the
-model-agreement row, not built yet) when this page was written.
+ngspice, from the bench logs of the whole sign-off run of 2026-12-20
+(``.ci/run`` in a fresh clone). The ring pair is drawn and checked on its
+own, but the core still simulates its schematic. Each figure names its
+bench, and the limits are the specification's.
 
 .. list-table::
    :header-rows: 1
@@ -104,65 +101,59 @@ model-agreement row, not built yet) when this page was written.
      - ff_hot
    * - Error after trim at -40 to 125 C (sensor bench)
      - 4.0 C
-     - 3.06 C
-     - 2.78 C
-     - 3.24 C
+     - 2.93 C
+     - 6.00 C (unmet)
+     - 1.93 C
    * - Reading shift over 1.62 to 1.98 V at 27 C (sensor bench)
      - 1.5 C
-     - 1.26 C
-     - 1.30 C
-     - 1.59 C (unmet)
-   * - Enable to first valid sample (wake bench)
+     - 0.081 C
+     - 0.019 C
+     - 0.020 C
+   * - Enable to first valid sample (converter bench)
      - 2.0 us
-     - 0.97 us
-     - 1.36 us
-     - 0.94 us
-   * - Enable to DCO at its idle frequency (wake bench)
+     - RUN
+     - RUN
+     - RUN
+   * - Enable to DCO at its idle frequency (converter bench)
      - 2.0 us
-     - 0.67 us
-     - 0.56 us
-     - 0.78 us
+     - RUN
+     - RUN
+     - RUN
    * - Power-down current (power-down bench)
      - 2.0 uA
      -
      -
-     - 0.044 uA
+     - 0.043 uA
    * - Code error of a full conversion (converter bench)
      - 2 LSB at tt, 4 LSB
-     - 0.06 LSB
-     - 1.38 LSB
-     - 0.99 LSB
+     - RUN
+     - RUN
+     - RUN
    * - Active power, 1.8 V, 27 C (converter bench)
      - 450 uW
-     - 367 uW
+     - RUN
      -
      -
 
-Between -40 and 125 C at tt the reading D/NB moves by 0.1109 (sensor
-bench, schematic), about 4.1 LSB of the code a degree, so one LSB is about
-0.24 C at typical.
+The error after trim at ss_cold is set by the ring pair's K/f, which falls
+with temperature (design notes, sections 1.10 and 2.1). Between -40 and
+125 C at tt the reading moves about 4 LSB of the code a degree, so one LSB
+is about 0.24 C.
 
-The curves below are written by ``make plots`` from the logs of the
-whole sign-off run of 2026-12-20 (sensor bench, schematic) and of
-``make char-vcro`` at tt of the same day (schematic).
+The drawn ring pair is shown below (``make layout-plot``). Its extracted
+netlist runs at 2.33 MHz at tt against the schematic's 4.01 MHz.
 
-.. image:: plots/error_after_trim.png
-   :alt: error after a 27 and 85 C trim against temperature at tt, ss_cold and ff_hot
-
-.. image:: plots/ring_pair_tt.png
-   :alt: ring frequencies at VDIV and K/f against temperature at tt
-
-The code error of a single conversion is near its limit at typical: the
-same tt conversion gave 0.86 LSB with ngspice's default tolerances and
-2.56 LSB with a looser abstol (design notes, section 1.9). Active power by
-block at tt: front end 54 uW, the two rails 51 uW each, ring pair 14 uW,
-DCO 60 uW, counters and clock 136 uW; the logic's power is not included.
+.. image:: plots/vcro_pair_layout.png
+   :alt: layout of the interleaved ring pair with its common-centroid steering resistors
 
 5. Status
 =========
 
-The core, the counters, the DCO and the logic exist in their first cut.
-The real-number model, the noise bench, the logic's own bench and reset
-test, the OpenROAD flow, the drawn ring pair and the per-conversion DCO gain
-calibration are not built. Every open row stands in ``signoff/pending``
-with its reason.
+The core, the counters, the steered DCO with its per-conversion
+calibration, the fail-safe logic and the drawn ring pair exist. The ring
+pair misses its design point (K/f of 0.52 per volt against 0.8, and the
+error after trim at ss_cold), and its layout is not yet simulated in the
+core. The real-number model, the noise bench, the logic's own bench and
+reset test, the OpenROAD flow and the DCO's own counter without the error
+path are not built. Every open row stands in ``signoff/pending`` with its
+reason.
