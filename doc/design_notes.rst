@@ -357,9 +357,13 @@ cycles at ss_cold, under the 40 that keep c within 5 %, and 24-cycle
 windows would have stretched the wait beyond 64 cycles. The DCO now
 switches eight cal units, and the logic counts it idle over 20 intervals
 from cycle 20 after aen and loaded over 20 more after one settling
-interval (44.5 counts at ss_cold from the char-dco gain), and releases the
-rings at cycle 61. A DCO gain under an eighth of a count a unit and cycle,
-which would put c above 8, gives code 4095.
+interval, and releases the rings at cycle 61. The char-dco gain at
+ss_cold promised 44 counts of difference, but the whole conversion at
+ss_cold measured 0.245 count a unit and cycle in its own windows, 39.2
+counts, just under 40 (sign-off run at commit 723aa09, schematic). A ninth
+cal unit or windows two cycles longer are needed, and the item stands in
+``signoff/pending``. A DCO gain under an eighth of a count a unit and
+cycle, which would put c above 8, gives code 4095.
 
 1.13 Drawn ring pair
 --------------------
