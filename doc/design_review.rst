@@ -293,11 +293,12 @@ the specification. Its findings carry the numbers R8 to R12.
        of error in c, and the idle window opened before the DCO settled.
      - major
      - Windows of 20 cycles from cycle 20 after aen with eight cal units
-       (about 44 counts at ss_cold) and a rise of cal at cycle 40; the
-       rings are released at cycle 61.
+       and a rise of cal at cycle 40; the rings are released at cycle 61.
+       The conversion at ss_cold measured 39.2 counts of difference, just
+       under 40 (design notes 1.12).
      - logic testbench calibration cases; the converter prints the DCO's
        start, the idle window's opening and its measured gain
-     - yes
+     - partly; the margin at ss_cold is listed in ``signoff/pending``
    * - R10
      - One unit where two were meant (ring A's error reached the DCO only
        while ring B's matching bit was high), and the filter's pairing of
