@@ -140,6 +140,16 @@ with temperature (design notes, sections 1.10 and 2.1). Between -40 and
 125 C at tt the reading moves about 4 LSB of the code a degree, so one LSB
 is about 0.24 C.
 
+The curves below are written by ``make plots`` from the sensor bench of
+that sign-off run and from ``make char-vcro`` at tt on the rings' internal
+nodes (schematic, 2026-12-20).
+
+.. image:: plots/error_after_trim.png
+   :alt: error after a 27 and 85 C trim against temperature at tt, ss_cold and ff_hot
+
+.. image:: plots/ring_pair_tt.png
+   :alt: ring frequencies at VDIV and K/f against temperature at tt
+
 The drawn ring pair is shown below (``make layout-plot``). Its extracted
 netlist runs at 2.33 MHz at tt against the schematic's 4.01 MHz.
 

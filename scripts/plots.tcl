@@ -125,7 +125,7 @@ proc plots::main {run char} {
     draw $work $out error_after_trim $data 720 \
         "Error after a 27 and 85 C trim (sensor bench, schematic)" "Temperature (C)" [list \
         "set ylabel 'Error (C)'" \
-        "set yrange \[-5:5\]" \
+        "set yrange \[-8:8\]" \
         "set key outside right" \
         "plot 4 with lines dt 2 lc 'black' title 'limit', -4 with lines dt 2 lc 'black' notitle, \\" \
         "     '$file' index 0 with linespoints lc rgb '#1f77b4' title 'tt', \\" \
