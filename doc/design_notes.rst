@@ -410,6 +410,11 @@ conversion at ss_cold took 72.6 minutes; those at tt and ff_hot, and the
 two at 27 C for the model-agreement row, had not finished after 95
 minutes, and the run was stopped. The sensor bench now runs one condition
 at a time in CI, and the DCO's counters are error counters again (above).
+The whole run at commit b79dfe8, with those changes and nothing else on
+the machine, had not finished any of its five conversions after 52
+minutes, when these notes were written; its elapsed time is printed last
+by ``.ci/run``. The budget of 25 minutes a conversion and 60 minutes a run
+is not reached.
 
 2. Characterisation records
 ===========================
