@@ -73,7 +73,8 @@ lappend lines \
 
 # Ring and DCO frequencies come from the rings' own internal nodes,
 # whose edges the time steps resolve, never from the buffered phases.
-set nodes [dict create ring_a xvco.na0 ring_b xvco.nb0 dco xdco.n0]
+set nodes [dict create ring_a xvco.na0 ring_b xvco.nb0 dco xdco.n0 \
+    ring_a5 xvco.na5 ring_a10 xvco.na10 ring_b5 xvco.nb5 ring_b10 xvco.nb10]
 set saves {v(en) v(aen) v(cal) v(hold_r) v(done) v(vbe) v(vdiv) v(vref) i(vdd) i(vrefsrc)}
 dict for {name node} $nodes {
     lappend saves v($node)
@@ -167,6 +168,19 @@ foreach name {ring_a ring_b dco} {
     set level [measure::mid_level $times $values $window_start $aen_off]
     dict set edges $name [measure::crossings $times $values $level rise]
 }
+# rising and falling crossings of three nodes a third of each ring apart
+set sets [dict create]
+foreach ring {ring_a ring_b} {
+    dict set sets $ring {}
+    foreach name [list $ring ${ring}5 ${ring}10] {
+        lassign [measure::read_wrdata [file join $folder $name.txt]] times values
+        set level [measure::mid_level $times $values $window_start $aen_off]
+        foreach direction {rise fall} {
+            dict lappend sets $ring [measure::crossings $times $values $level $direction]
+        }
+    }
+}
+
 set fa [measure::window_frequency [dict get $edges ring_a] $window_start $aen_off]
 set fb [measure::window_frequency [dict get $edges ring_b] $window_start $aen_off]
 set ideal [measure::ideal_code $fa $fb]
@@ -195,8 +209,11 @@ foreach time $times value $vbe_values {
 set vbe_band [expr {0.5 * $measure::vbe_slope}]
 set vbe_time [measure::settle_time $awake_times $awake_values $vbe $vbe_band $en_on]
 set reading_band [expr {abs($vbe_band * $reading / ($vbe - $vdiv))}]
-set last_edge [expr {min($aen_off, [lindex [dict get $edges ring_a] end], [lindex [dict get $edges ring_b] end])}]
-set windows [measure::reading_windows [dict get $edges ring_a] [dict get $edges ring_b] \
+set last_edge $aen_off
+foreach crossings [concat [dict get $sets ring_a] [dict get $sets ring_b]] {
+    set last_edge [expr {min($last_edge, [lindex $crossings end])}]
+}
+set windows [measure::reading_windows [dict get $sets ring_a] [dict get $sets ring_b] \
     $en_on $last_edge [expr {8 * $period}]]
 set reading_time [expr {[measure::valid_time $windows $reading $reading_band] - $en_on}]
 set valid [expr {max($vbe_time, $reading_time)}]

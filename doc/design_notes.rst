@@ -416,6 +416,24 @@ minutes, when these notes were written; its elapsed time is printed last
 by ``.ci/run``. The budget of 25 minutes a conversion and 60 minutes a run
 is not reached.
 
+1.15 Wake time at ff_hot from one node's crossings
+--------------------------------------------------
+
+The sign-off run at commit 182cd23 gave a valid time of 4.5 us at ff_hot
+against 2.0 us. A rerun of that conversion outside CI (converter bench at
+ff_hot, schematic, 2026-12-21, 57.0 minutes) gave the same 4.50 us, and its
+eight-cycle reading windows strayed by up to 2.7 times the band (3.0e-4 at
+ff_hot) as late as 3.5 us. The phase at a window's edge was interpolated
+linearly between rising crossings of one ring node, about 300 ns apart at
+ff_hot, while the counters' clock edges modulate each ring within its
+period. With the rising and falling crossings of three nodes a third of
+the ring apart (six phase estimates a ring, averaged), the same waveforms
+keep every window after 1.25 us within 0.4 of the band, and the valid time
+is 1.00 us. The converter bench now saves those nodes and measures the
+wake that way; ``reading_of_clock_modulated_ring`` in the wake tests holds
+a ring modulated at the clock to a window error of 2.8e-4 with six sets,
+against 5.2e-3 with one.
+
 2. Characterisation records
 ===========================
 

@@ -31,6 +31,25 @@ proc settling_edges {final tau start stop} {
     return $edges
 }
 
+# Crossings of phase offset + k of a ring at frequency whose phase is
+# modulated by amplitude periods at rate, found in 0.02 ns steps.
+proc modulated_edges {frequency amplitude rate offset start stop} {
+    set pi 3.141592653589793
+    set edges {}
+    set step 2e-11
+    set previous [expr {$frequency * $start + $amplitude * sin(2 * $pi * $rate * $start) - $offset}]
+    for {set n 1} {$start + $n * $step <= $stop} {incr n} {
+        set time [expr {$start + $n * $step}]
+        set phase [expr {$frequency * $time + $amplitude * sin(2 * $pi * $rate * $time) - $offset}]
+        if {floor($phase) > floor($previous)} {
+            set fraction [expr {(floor($phase) - $previous) / ($phase - $previous)}]
+            lappend edges [expr {$time - $step + $fraction * $step}]
+        }
+        set previous $phase
+    }
+    return $edges
+}
+
 # ------------------------------------------------------------------
 # Phase and reading windows
 # ------------------------------------------------------------------
@@ -47,15 +66,56 @@ check reading_of_known_rings {
     # ring A 10 % faster than ring B reads +0.1, and the swapped pair -1/11
     set fast [ring_edges 4.4e6 0.1e-6 3e-6]
     set slow [ring_edges 4.0e6 0.12e-6 3e-6]
-    set windows [measure::reading_windows $fast $slow 0 2.5e-6 250e-9]
+    set windows [measure::reading_windows [list $fast] [list $slow] 0 2.5e-6 250e-9]
     near [llength $windows] 9 0
     foreach window $windows {
         near [lindex $window 2] 0.1 1e-6
     }
-    set swapped [measure::reading_windows $slow $fast 0 2.5e-6 250e-9]
+    set swapped [measure::reading_windows [list $slow] [list $fast] 0 2.5e-6 250e-9]
     near [lindex $swapped end 2] [expr {-0.4 / 4.4}] 1e-6
     near [lindex $windows 0 0] 0.25e-6 1e-12
-    fails {measure::reading_windows $fast $slow 0 2.5e-6 0} {*positive*}
+    fails {measure::reading_windows [list $fast] [list $slow] 0 2.5e-6 0} {*positive*}
+    fails {measure::reading_windows {} [list $slow] 0 2.5e-6 250e-9} {*no crossing sets*}
+    fails {measure::reading_windows [list $fast {1e-6}] [list $slow] 0 2.5e-6 250e-9} {*fewer than two*}
+}
+
+check phase_advance_over_sets {
+    # two sets a half period apart advance alike; the mean of 1 and 2
+    # periods is 1.5, and no set at all fails
+    set rise {0 1e-6 2e-6 3e-6}
+    set fall {0.5e-6 1.5e-6 2.5e-6 3.5e-6}
+    near [measure::phase_advance [list $rise $fall] 0.6e-6 2.4e-6] 1.8 1e-9
+    set double {0 0.5e-6 1e-6 1.5e-6 2e-6 2.5e-6 3e-6}
+    near [measure::phase_advance [list $rise $double] 1e-6 2e-6] 1.5 1e-9
+    near [measure::phase_advance [list $double $rise] 1e-6 2e-6] 1.5 1e-9
+    fails {measure::phase_advance {} 1e-6 2e-6} {*no crossing sets*}
+}
+
+check reading_of_clock_modulated_ring {
+    # Ring A runs 10 % faster than ring B with its phase modulated by
+    # 0.004 period at the 32 MHz clock. Eight-cycle windows hold whole
+    # modulation periods, so each reads 0.1 exactly; six sets of
+    # crossings, a sixth of a period apart, come closer to it than one.
+    set one [modulated_edges 4.4e6 0.004 32e6 0.0 0.1e-6 3e-6]
+    set sets {}
+    foreach offset {0.0 0.16667 0.33333 0.5 0.66667 0.83333} {
+        lappend sets [modulated_edges 4.4e6 0.004 32e6 $offset 0.1e-6 3e-6]
+    }
+    set slow [list [ring_edges 4.0e6 0.12e-6 3e-6]]
+    set single [measure::reading_windows [list $one] $slow 0 2.75e-6 250e-9]
+    set several [measure::reading_windows $sets $slow 0 2.75e-6 250e-9]
+    set worst_single 0.0
+    foreach window $single {
+        set worst_single [expr {max($worst_single, abs([lindex $window 2] - 0.1))}]
+    }
+    set worst_several 0.0
+    foreach window $several {
+        set worst_several [expr {max($worst_several, abs([lindex $window 2] - 0.1))}]
+    }
+    near $worst_several 0.0 1e-3
+    if {$worst_several > 0.5 * $worst_single} {
+        error "six sets ($worst_several) no better than one ($worst_single)"
+    }
 }
 
 # ------------------------------------------------------------------
@@ -85,7 +145,7 @@ check valid_time_of_settling_ring {
     # 1.16 us after start, rounded up to the next 250 ns window
     set ring_a [settling_edges 4.4e6 200e-9 0.2e-6 4e-6]
     set ring_b [ring_edges 4.0e6 0.2e-6 4e-6]
-    set windows [measure::reading_windows $ring_a $ring_b 0.1e-6 3.6e-6 250e-9]
+    set windows [measure::reading_windows [list $ring_a] [list $ring_b] 0.1e-6 3.6e-6 250e-9]
     set valid [measure::valid_time $windows 0.1 1e-3]
     near $valid 1.35e-6 0.26e-6
 }

@@ -22,22 +22,47 @@ proc measure::phase_at {crossings time} {
     }
 }
 
+# Phase advance in periods between two times, averaged over sets of
+# crossings of one ring. The counters' clock edges modulate a ring within
+# its period, so a single node's crossings interpolated linearly across
+# a period misplace the phase at a window's edge; crossings from several
+# nodes and both edges sample the period more finely.
+proc measure::phase_advance {crossing_sets from to} {
+    if {[llength $crossing_sets] == 0} {
+        error "no crossing sets"
+    }
+    set sum 0.0
+    foreach crossings $crossing_sets {
+        set sum [expr {$sum + [phase_at $crossings $to] - [phase_at $crossings $from]}]
+    }
+    return [expr {$sum / [llength $crossing_sets]}]
+}
+
 # Reading (fA - fB) / fB over consecutive windows of width from start,
-# each as {window_start window_end reading}. Windows that open before
-# either ring's first crossing are left out.
-proc measure::reading_windows {edges_a edges_b start stop width} {
+# each as {window_start window_end reading}, from each ring's crossing
+# sets. Windows that open before any set's first crossing are left out.
+proc measure::reading_windows {sets_a sets_b start stop width} {
     if {$width <= 0} {
         error "window width must be positive"
     }
-    set first [expr {max([lindex $edges_a 0], [lindex $edges_b 0])}]
+    if {[llength $sets_a] == 0 || [llength $sets_b] == 0} {
+        error "no crossing sets"
+    }
+    set first -Inf
+    foreach crossings [concat $sets_a $sets_b] {
+        if {[llength $crossings] < 2} {
+            error "fewer than two crossings in a set"
+        }
+        set first [expr {max($first, [lindex $crossings 0])}]
+    }
     set windows {}
     set count [expr {int(floor(($stop - $start) / $width + 1e-9))}]
     for {set k 0} {$k < $count} {incr k} {
         set from [expr {$start + $k * $width}]
         set to [expr {$from + $width}]
         if {$from < $first} continue
-        set cycles_a [expr {[phase_at $edges_a $to] - [phase_at $edges_a $from]}]
-        set cycles_b [expr {[phase_at $edges_b $to] - [phase_at $edges_b $from]}]
+        set cycles_a [phase_advance $sets_a $from $to]
+        set cycles_b [phase_advance $sets_b $from $to]
         if {$cycles_b <= 0} {
             error "ring B did not advance between $from and $to"
         }
