@@ -19,7 +19,7 @@ set began [clock milliseconds]
 
 set period   31.25e-9
 set enable   100e-9
-set stop     6.90e-6
+set stop     6.96e-6
 
 # DCO calibration as the logic is built for it: cal units switched in
 # the DCO, window length in cycles and first idle interval after aen
@@ -92,13 +92,12 @@ set edge [expr {$supply / 2}]
 set final [expr {$stop - 20e-9}]
 # ngspice cuts trtol to 1 when XSPICE devices are present, which tripled
 # the time points of the core; the analog core keeps its usual 7. Device
-# bypass skips the counters' devices between their edges: without it a
-# conversion took 70 to 95 minutes under CI's load, and the six
-# conversions of a sign-off run did not fit CI's two hours (design
-# notes, transient run time).
+# bypass stays off: it left the counters' slave latches transparent while
+# their clock was low, and the DCO's counters lost about 1 % of their
+# counts (design notes, code error at tt).
 lappend lines \
     ".save $saves" \
-    ".options xtrtol=7 bypass=1" \
+    ".options xtrtol=7" \
     ".tran 1n $stop" \
     ".control" \
     "run" \

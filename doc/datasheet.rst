@@ -76,10 +76,12 @@ while the front end, the rings and the DCO start. From cycle 20 after aen
 the DCO is counted for 20 cycles idle, then for 20 cycles with eight
 calibration units on after one settling cycle, and the datapath divides
 the two counts into c in Q8. The ring counters are released at cycle 61,
-two cycles are discarded and 128 are accumulated. aen falls as the window
-closes, and the datapath, which has its own enable and is clocked ahead of
-the analog clock gate, divides in 16 cycles. CODE and DONE are set 213.5
-cycles (6.67 us) after EN rises. EN falling before DONE aborts the
+when the calibration units turn off. Four intervals are discarded, so that
+the DCO has left its calibration speed before its first difference is
+taken, and 128 are accumulated. aen falls as the window closes, and the
+datapath, which has its own enable and is clocked ahead of the analog
+clock gate, divides in 16 cycles. CODE and DONE are set 215.5 cycles
+(6.73 us) after EN rises. EN falling before DONE aborts the
 conversion and switches the core off at once. RST_N low leaves CODE at 4095.
 
 4. Performance

@@ -28,14 +28,18 @@ module piatem_dsp #(
     // analog clock interval n - 2. The DCO is counted idle over CAL_WINDOW
     // intervals from IDLE_START, then with cal asserted over as many
     // intervals after one settling interval. The rings are held at zero
-    // error throughout, and released when cal falls.
+    // error throughout, and released when cal falls. The DCO's first
+    // difference starts DCO_SETTLE intervals after cal falls, because the
+    // interval in which the cal units turn off still runs fast and would
+    // enter D through the filter at c times its excess.
     localparam int CAL_SETTLE    = 1;
+    localparam int DCO_SETTLE    = 2;
     localparam int CAL_FIRST     = IDLE_START + CAL_WINDOW;
     localparam int IDLE_FIRST    = IDLE_START + 2;
     localparam int LOADED_FIRST  = CAL_FIRST + CAL_SETTLE + 2;
     localparam int LOADED_LAST   = LOADED_FIRST + CAL_WINDOW - 1;
     localparam int WAIT_END      = LOADED_LAST - 1;
-    localparam int PRIME         = WAIT_END + 2;
+    localparam int PRIME         = WAIT_END + 2 + DCO_SETTLE;
     localparam int WINDOW_FIRST  = PRIME + 1;
     localparam int WINDOW_LAST   = WINDOW_FIRST + 127;
     localparam int ANALOG_LAST   = WINDOW_LAST - 1;

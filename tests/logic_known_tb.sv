@@ -8,7 +8,7 @@ module logic_known_tb;
 
     localparam real PERIOD      = 31.25;
     localparam int  TIMEOUT     = 400;
-    localparam int  WINDOW_HEAD = 63;
+    localparam int  WINDOW_HEAD = 65;
     localparam int  CAL_UNITS   = 8;
     localparam int  CAL_WINDOW  = 20;
     localparam int  IDLE_HEAD   = 21;
@@ -64,7 +64,9 @@ module logic_known_tb;
     int d_num = 9, d_den = 2;
     int step_at = 1000, step_size = 0;
     int cal_extra = CAL_UNITS;
-    int interval = 0;
+    int cal_tail  = 0;
+    int tail_left = 0;
+    int interval  = 0;
 
     function automatic int rate_count(input int m, input int num, input int den);
         return ((m + 1) * num) / den - (m * num) / den;
@@ -88,7 +90,8 @@ module logic_known_tb;
         int extra;
         interval = interval + 1;
         m        = interval;
-        extra    = cal ? cal_extra : 0;
+        extra    = cal ? cal_extra : (tail_left > 0) ? cal_tail : 0;
+        tail_left = cal ? 2 : (tail_left > 0) ? tail_left - 1 : 0;
         #2;
         bits_a   = spread(rate_count(m, a_num, a_den), m);
         bits_b   = spread(rate_count(m, b_num, b_den), m);
@@ -296,13 +299,13 @@ module logic_known_tb;
                $sformatf("code %0d reference %0d ideal 1638.4", code, reference_code()));
         report("EN to aen", cycles_to_aen > 2.0 && cycles_to_aen <= 3.0,
                $sformatf("%0.2f cycles", cycles_to_aen));
-        report("aen width", aen_cycles > 190.9 && aen_cycles < 191.1,
+        report("aen width", aen_cycles > 192.9 && aen_cycles < 193.1,
                $sformatf("%0.2f cycles", aen_cycles));
         report("cal width", cal_cycles > 20.9 && cal_cycles < 21.1,
                $sformatf("%0.2f cycles", cal_cycles));
-        report("rings released 130 cycles", released_cycles > 129.9 && released_cycles < 130.1,
+        report("rings released 132 cycles", released_cycles > 131.9 && released_cycles < 132.1,
                $sformatf("%0.2f cycles", released_cycles));
-        report("EN to DONE", done_cycles > 213.0 && done_cycles < 214.0,
+        report("EN to DONE", done_cycles > 215.0 && done_cycles < 216.0,
                $sformatf("%0.2f cycles", done_cycles));
         report("den held until CODE stored", t_den_fall >= t_done - 0.01 && t_den_fall <= t_done + 0.01,
                $sformatf("den fell %0.3f ns after DONE", t_den_fall - t_done));
@@ -364,6 +367,12 @@ module logic_known_tb;
         calibrated_answer("DCO gain 0.125, step +2", 1, 1670);
         set_rates(5, 1, 4, 1, 9, 2, 1000, 0);
         calibrated_answer("dead DCO", 0, 4095);
+
+        // the DCO still fast for two intervals after cal falls
+        set_rates(4, 1, 4, 1, 7, 1, WINDOW_HEAD + 64, 2);
+        cal_tail = 3;
+        known_answer("DCO slow to leave cal", 2001, 1953);
+        cal_tail = 0;
 
         // aborts in every phase
         set_rates(5, 1, 4, 1, 9, 2, 1000, 0);
