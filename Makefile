@@ -10,7 +10,7 @@ VVP      := $(BUILD)/logic/piatem_logic.vvp
 CORNERS  := tt ss_cold ff_hot
 APT      := tcl tcllib make git gnuplot-nox
 
-.PHONY: all setup netlists logic lint test convert sensor powerdown char-vcro char-dco mismatch mismatch-sensor mismatch-dco plots layout layout-check layout-plot signoff pending clean
+.PHONY: all setup netlists logic lint test convert sensor powerdown char-vcro char-dco char-counter mismatch mismatch-sensor mismatch-dco plots layout layout-check layout-plot signoff pending clean
 
 all: logic lint
 
@@ -68,6 +68,17 @@ mismatch: mismatch-sensor mismatch-dco
 
 mismatch-sensor:
 	signoff sim $(CONFIG) sensor --corner tt --samples 5 -j 1 --out $(BUILD)/mismatch-sensor
+
+# Counter function at every corner; a corner fails on any wrong y cycle,
+# missing error pulse, width error over 0.5 ns or clamp leak.
+char-counter:
+	@mkdir -p $(BUILD)
+	@for corner in $(CORNERS); do \
+	  signoff sim $(CONFIG) counter --corner $$corner --out $(BUILD)/counter-$$corner > $(BUILD)/counter-$$corner.log 2>&1; \
+	  status=$$?; cat $(BUILD)/counter-$$corner.log; \
+	  test $$status -eq 0 || exit 1; \
+	  grep -Eq "function_failures *= *0([^0-9.]|$$)" $(BUILD)/counter-$$corner.log || { echo "char-counter: function fails at $$corner"; exit 1; }; \
+	done
 
 char-dco:
 	@for corner in $(CORNERS); do signoff sim $(CONFIG) dcogain --corner $$corner --out $(BUILD)/dcogain-$$corner || exit 1; done
