@@ -44,11 +44,11 @@ xclkgen vdd 0 aen clk_in clk clkb vcnt clkgen
 * ------------------------------------------------------------------
 * Rising clock edges of the source are at k * 31.25 ns and reach the
 * counters about 0.5 ns later at tt, and the phase driver adds 0.12 to
-* 0.14 ns. Edges in cycles 4 to 12 fall well
-* inside a cycle (two in cycle 8, none counted). Cycles 15 to 25 put one
-* edge each at -150, -90, -30, +30, +90 and +150 ps from the typical clock
-* edge, so one of them lies within 50 ps of the edge at every corner.
-* The edge in cycle 27 comes while hold is high.
+* 0.14 ns. Edges in cycles 4 to 12 fall well inside a cycle (two in cycle
+* 8, which do not count). Cycles 15 to 25 put one edge each at -150, -90,
+* -30, +30, +90 and +150 ps from the typical clock edge, so one of them
+* lies within 50 ps of the edge at every corner. The edge in cycle 27
+* comes while hold is high.
 vphase  phs    0 pwl(0 {vdd}
 + 134.8n {vdd} 135.0n 0
 + 212.3n 0     212.5n {vdd}

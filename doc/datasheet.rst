@@ -169,6 +169,8 @@ calibration, the fail-safe logic and the drawn ring pair exist. The ring
 pair misses its design point (K/f of 0.52 per volt against 0.8, and the
 error after trim at ss_cold), and its layout is not yet simulated in the
 core. The real-number model, the noise bench, the logic's own bench and
-reset test, the OpenROAD flow and the DCO's own counter without the error
-path are not built. Every open row stands in ``signoff/pending`` with its
+reset test and the OpenROAD flow are not built. The DCO's own counter
+without the error path is built and passes its function bench at every
+corner, but it stays out of the core because it costs more to simulate
+than an error counter with its error output unused (design notes 1.15). Every open row stands in ``signoff/pending`` with its
 reason.

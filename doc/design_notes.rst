@@ -154,8 +154,8 @@ DCO. With ``dcocnt`` in the core, the whole sign-off run's conversion at
 ss_cold took 72.6 minutes, and those at tt and ff_hot had not finished
 after 95 minutes, close to the bench's 100-minute time-out (section 1.14).
 The DCO's counters are therefore error counters again, with their error
-outputs unused, and ``dcocnt`` stands in ``signoff/pending`` until the
-cause is found.
+outputs unused. The cause was later traced to the KLU solver, and
+``dcocnt`` stays out of the core (section 1.15).
 
 1.4 Readings that depend on the measurement window
 ---------------------------------------------------
@@ -415,6 +415,151 @@ the machine, had not finished any of its five conversions after 52
 minutes, when these notes were written; its elapsed time is printed last
 by ``.ci/run``. The budget of 25 minutes a conversion and 60 minutes a run
 is not reached.
+
+1.15 Counter simulation cost
+----------------------------
+
+The counters were profiled again to find what sets the time points and
+Newton iterations at each clock edge. Short decks (300 ns at tt) drive
+clkgen and 45 error counters from the bench's clock source, its driver
+and phases made by sine sources through two inverters. A second set of
+decks cuts the converter bench at tt after 0.7 or 0.9 us (``.options
+xtrtol=7 bypass=1``, KLU). Both are schematic and were run one thread
+each beside other simulations, so their times are only indicative. The
+short decks are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Short deck, 300 ns
+     - Accepted / rejected points
+     - Iterations
+     - Time (s)
+   * - clock source and bench driver alone
+     - 603 / 27
+     - 1807
+     - 0.03
+   * - with clkgen and the counters' clock load
+     - 751 / 86
+     - 2756
+     - 0.25
+   * - with toggling phases, no counters
+     - 772 / 89
+     - 3779
+     - 1.9
+   * - 45 counters, phases static
+     - 787 / 83
+     - 3108
+     - 45
+   * - 45 counters, phases toggling
+     - 1029 / 344
+     - 7569
+     - 101
+
+The time points at a clock edge come from the clock path, not from the
+counters. The source's breakpoints and the bench driver alone give about
+16 points an edge, clkgen about 8 more, and 45 clocked counters add none.
+Halving clkgen's drivers, removing its cross-coupled pair or loading
+``clk_in`` with 30 fF moved its points by under 2 %. The counters add
+points only at phase edges, about 1.8 accepted and 1.8 rejected points
+each. In a deck with five counters, removing the error path took away
+31 of their 38 extra rejected points, and removing only the error output
+NOR took away the same, while a slower NOR (channel length 0.5 um) took
+away 16 and a static XNOR or a pass XNOR gated by the phase none. The
+rejections are truncation-error rejections, because a larger ``itl4``
+left them unchanged. Device bypass saves nothing on these decks (45 s
+against 46 s with the phases static), so every device is evaluated at
+every iteration and the cost of a deck goes with devices times
+iterations.
+
+The profile decks of the converter bench are listed below. The first
+rows are 0.9 us long, the others 0.7 us. "Present" is the core of
+commit 182cd23, whose DCO counters are error counters.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Profile deck
+     - Accepted / rejected points
+     - Iterations
+     - Time (s)
+   * - present, 0.9 us
+     - 2682 / 413
+     - 15180
+     - 251
+   * - error XNOR passing q1 and q1b, gated by the phase, 0.9 us
+     - 2692 / 424
+     - 17558
+     - 326
+   * - DCO counters as ``dcocnt``, 0.9 us
+     - 2853 / 467
+     - 30178
+     - 437
+   * - present
+     - 1978 / 264
+     - 10057
+     - 204
+   * - present, 1.8 pF MIM decoupling on the counters' and clock rails
+     - 1980 / 274
+     - 10409
+     - 223
+   * - ``dcocnt``
+     - 2015 / 271
+     - 14781
+     - 246
+   * - ``dcocnt``, sparse solver in place of KLU
+     - 1973 / 264
+     - 9968
+     - 634
+   * - ``dcocnt`` with a phase inverter as load
+     - 1982 / 258
+     - 12726
+     - 220
+   * - ``dcocnt`` with 1 fF on q1 and q1b
+     - 2025 / 281
+     - 15098
+     - 248
+   * - ``dcocnt`` with 1.5 fF on the phase
+     - 2017 / 280
+     - 15213
+     - 246
+   * - ``dcocnt`` with FF1 fed from a buffered phase
+     - 2056 / 287
+     - 19094
+     - 332
+   * - ``dcocnt`` with the clocked devices at the rails
+     - 2309 / 391
+     - 27185
+     - 428
+   * - ``dcocnt`` with a transmission-gate FF2
+     - 2255 / 390
+     - 34277
+     - 485
+   * - ``dcocnt`` with a static XNOR
+     - 2721 / 557
+     - 55965
+     - 755
+   * - DCO counters as error counters without the error NOR
+     - 1972 / 259
+     - 10757
+     - 230
+
+The extra iterations of ``dcocnt`` come from the KLU solver, not from the
+circuit. With the default sparse solver the same deck takes 9968
+iterations, no more than the present core under KLU, but each iteration
+costs 2.6 times as long. Under KLU the iteration count moves by factors
+of up to 5.5 between counters of the same function, in either direction
+and with no physical trend (extra load on the phase or on q1 changes
+nothing, while moving the clocked devices to the rails costs 2.7 times
+the iterations). The present error counter is among the cheapest
+configurations found, and no counter variant made a 0.9 us deck clearly
+faster, so the whole conversion was not rerun. ``dcocnt`` is kept as a
+block with its own function bench (``make char-counter``) and stays out
+of the core, where every variant tried costs more than the error counter
+with its error output unused. The 25-minute conversion is not reached.
+The counters' share of it is set by the device count (49 a counter), the
+points that the clock path makes at each edge, and the solver's response
+to the counters' topology.
 
 2. Characterisation records
 ===========================
@@ -869,3 +1014,51 @@ to six ring periods, whose lengths scatter by 1 to 1.5 % against a shift of
 windows must settle it, and it is listed too. At ff, 1.98 V and 125 C
 with high passives the DCO runs at 0.88 MHz on seven units, about two
 periods in that window.
+
+2.8 Counter function
+--------------------
+
+``make char-counter`` runs the counter bench at each corner (schematic,
+2026-12-21). One error counter and one DCO counter share a clock from
+clkgen and a phase from a ring-like output inverter with 10 fF of wire.
+The phase toggles well inside five cycles (twice in one of them, which
+must not count) and then once each at -150, -90, -30, +30, +90 and
++150 ps from the clock edge at tt. y is sampled 1 ns before each rising
+edge, and an edge within 0.5 ns of a clock edge may count at either edge
+as long as y and e agree on it. The results are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Cycles checked
+     - 20
+     - 20
+     - 20
+   * - Wrong y cycles, error / DCO counter
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+   * - Error pulses judged, missing or extra
+     - 9, 0
+     - 10, 0
+     - 9, 0
+   * - Worst error pulse width error
+     - 0.18 ns
+     - 0.32 ns
+     - 0.15 ns
+   * - Nearest phase edge to a clock edge
+     - 23 ps
+     - 0.6 ps
+     - 0.9 ps
+   * - Highest y or e under hold, rail on and off
+     - 9 mV
+     - 7 mV
+     - 21 mV
+
+At ss_cold FF1 needs about 0.25 ns of setup. A phase edge 0.23 ns before
+the clock edge is counted one cycle late there, and its error pulse runs
+to that later edge, so the count and the error stay consistent.

@@ -250,11 +250,12 @@ internal nodes saved. The findings below carry the numbers R1 to R7.
    * - R6
      - The DCO's counters carried an unused error path.
      - minor
-     - ``dcocnt`` (FF1, FF2 and the count XOR) was built, but it doubled
-       the Newton iterations of the whole conversion, so the core keeps
-       error counters on the DCO until the cause is found (design notes
-       1.3).
-     - ``tests/test_generated.tcl`` counts 45 counters
+     - ``dcocnt`` (FF1, FF2 and the count XOR) was built and passes
+       ``make char-counter``, but under the KLU solver it costs more
+       Newton iterations than an error counter in every variant tried, so
+       the core keeps error counters on the DCO (design notes 1.15).
+     - ``make char-counter``; ``tests/test_generated.tcl`` counts 45
+       counters
      - no; listed in ``signoff/pending``
    * - R7
      - The supply shift at ff_hot was unmet at 1.59 C.

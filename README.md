@@ -71,6 +71,7 @@ ngspice, Icarus Verilog, Yosys, the sky130A PDK under `$PDK_ROOT` and
 `signoff` are present. Other targets are `make sensor` and `make powerdown`
 (one bench at tt, or at `CORNER=ss_cold` or `ff_hot`), `make char-vcro`
 (the ring pair's K/f at every corner), `make char-dco` (the DCO's unit gains
+at every corner), `make char-counter` (the error and DCO counters' function
 at every corner), `make mismatch` (the sensor bench and the DCO's unit gains
 at tt with five fixed seeds), `make layout` (the drawn ring pair from its
 Magic script, into build/layout), `make layout-check` (its DRC and LVS),
