@@ -473,8 +473,8 @@ every iteration and the cost of a deck goes with devices times
 iterations.
 
 The profile decks of the converter bench are listed below. The first
-rows are 0.9 us long, the others 0.7 us. "Present" is the core of
-commit 182cd23, whose DCO counters are error counters.
+rows are 0.9 us long, the others 0.7 us. "Present" is the core of the
+whole run at commit b79dfe8, whose DCO counters are error counters.
 
 .. list-table::
    :header-rows: 1
@@ -503,6 +503,10 @@ commit 182cd23, whose DCO counters are error counters.
      - 1980 / 274
      - 10409
      - 223
+   * - present, sparse solver in place of KLU
+     - 1971 / 256
+     - 10000
+     - 566
    * - ``dcocnt``
      - 2015 / 271
      - 14781
@@ -546,8 +550,8 @@ commit 182cd23, whose DCO counters are error counters.
 
 The extra iterations of ``dcocnt`` come from the KLU solver, not from the
 circuit. With the default sparse solver the same deck takes 9968
-iterations, no more than the present core under KLU, but each iteration
-costs 2.6 times as long. Under KLU the iteration count moves by factors
+iterations against 10000 for the present core, but each iteration costs
+about 2.6 times as long as under KLU. Under KLU the iteration count moves by factors
 of up to 5.5 between counters of the same function, in either direction
 and with no physical trend (extra load on the phase or on q1 changes
 nothing, while moving the clocked devices to the rails costs 2.7 times
