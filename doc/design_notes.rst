@@ -458,7 +458,8 @@ short decks are listed below.
 
 The time points at a clock edge come from the clock path, not from the
 counters. The source's breakpoints and the bench driver alone give about
-16 points an edge, clkgen about 8 more, and 45 clocked counters add none.
+16 points an edge, clkgen about 8 more, and 45 clocked counters with
+static phases add under 5 %.
 Halving clkgen's drivers, removing its cross-coupled pair or loading
 ``clk_in`` with 30 fF moved its points by under 2 %. The counters add
 points only at phase edges, about 1.8 accepted and 1.8 rejected points
