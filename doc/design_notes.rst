@@ -459,14 +459,13 @@ short decks are listed below.
 The time points at a clock edge come from the clock path, not from the
 counters. The source's breakpoints and the bench driver alone give about
 16 points an edge, clkgen about 8 more, and 45 clocked counters with
-static phases add under 5 %.
-Halving clkgen's drivers, removing its cross-coupled pair or loading
+static phases add under 5 %. Halving clkgen's drivers, removing its cross-coupled pair or loading
 ``clk_in`` with 30 fF moved its points by under 2 %. The counters add
 points only at phase edges, about 1.8 accepted and 1.8 rejected points
 each. In a deck with five counters, removing the error path took away
 31 of their 38 extra rejected points, and removing only the error output
 NOR took away the same, while a slower NOR (channel length 0.5 um) took
-away 16 and a static XNOR or a pass XNOR gated by the phase none. The
+away 16, and a static XNOR or a pass XNOR gated by the phase 5 and 9. The
 rejections are truncation-error rejections, because a larger ``itl4``
 left them unchanged. Device bypass saves nothing on these decks (45 s
 against 46 s with the phases static), so every device is evaluated at
