@@ -157,6 +157,14 @@ The DCO's counters are therefore error counters again, with their error
 outputs unused. The cause was later traced to the KLU solver, and
 ``dcocnt`` stays out of the core (section 1.16).
 
+Device bypass was later found to give wrong answers on the counters: it
+left FF1's slave latch following its phase while the clock was low, and
+the DCO's counters lost about 1 % of their counts (section 1.17). The
+converter now runs without it. A 0.7 us deck of the conversion at tt
+without bypass took 9152 Newton iterations and 1951 accepted points
+against 10057 and 1978 with it (2026-12-21, six other simulations on the
+machine), so bypass bought no time on this core either.
+
 1.4 Readings that depend on the measurement window
 ---------------------------------------------------
 
@@ -577,10 +585,47 @@ configurations found, and no counter variant made a 0.9 us deck clearly
 faster, so the whole conversion was not rerun. ``dcocnt`` is kept as a
 block with its own function bench (``make char-counter``) and stays out
 of the core, where every variant tried costs more than the error counter
-with its error output unused. The 25-minute conversion is not reached.
+with its error output unused. Those decks ran with device bypass, which
+was later dropped (section 1.17); without it the plain ``dcocnt`` deck
+took 23034 iterations against 9152 for the present core (0.7 us, 2026-12-21).
+The 25-minute conversion is not reached.
 The counters' share of it is set by the device count (49 a counter), the
 points that the clock path makes at each edge, and the solver's response
 to the counters' topology.
+
+1.17 Code error at tt with the steered DCO
+------------------------------------------
+
+The whole sign-off run at commit b79dfe8 gave code 1898 against an ideal
+of 1892.73 at tt, 5.28 LSB against 2 LSB. The same conversion, rerun
+outside CI with a copy of the datapath that writes its counts and sums
+every cycle (converter bench at tt, schematic, 2026-12-21), gave the same
+code. The rings' weighted sum was 390 against 392.3 for the ideal, but the
+DCO's first-difference sum was -5 where about +1 would have cancelled the
+rings' quantization, and c = 2.39 carried the difference into the code.
+Two causes were found.
+
+* Over the 128-cycle window the DCO's counters returned 944 counts
+  against 957 steps of the DCO's own ring phase. A deck of the
+  conversion's first 2.7 us with the nodes of three DCO counters saved
+  showed FF1's slave latch following its phase input while the clock was
+  low (four times in 30 cycles), so FF2 took the new level before the
+  clock edge and the count never appeared. The same deck without device
+  bypass showed no such event. How the simulator's bypass produced it was
+  not traced; with bypass the counters' floating stack nodes and FF2's
+  dynamic node also rose up to 1 V above the rail (2.82 V against 1.22 V
+  without). The ring counters' counts agreed with their phases to within
+  one count on that run. The converter now runs without bypass (section
+  1.3).
+* The DCO's first difference began in the interval in which the
+  calibration units turn off. That interval counted 9 where the DCO idles
+  at 7.5 a cycle, and the excess entered D at c times its size. The
+  datapath now discards two more intervals after cal falls before the
+  DCO's first difference (window from cycle 66, CODE at 215.5 cycles).
+  The logic testbench case ``DCO slow to leave cal``, with the DCO three
+  counts fast for two intervals after cal falls, keeps the code of the
+  case without that excess; with the previous schedule it moved by 2 and
+  5 codes at c = 1 and 2.
 
 2. Characterisation records
 ===========================
