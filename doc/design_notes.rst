@@ -422,7 +422,8 @@ The whole run at commit b79dfe8, with those changes and nothing else on
 the machine, had not finished any of its five conversions after 52
 minutes, when these notes were written; its elapsed time is printed last
 by ``.ci/run``. The budget of 25 minutes a conversion and 60 minutes a run
-is not reached.
+is not reached. The CI run of commit 182cd23 took 76 minutes in all and
+failed on one row, the wake time at ff_hot (section 1.15).
 
 1.15 Wake time at ff_hot from one node's crossings
 --------------------------------------------------
