@@ -323,5 +323,8 @@ the specification. Its findings carry the numbers R8 to R12.
      - major
      - Five conversions in the locked rows, the wake from the converter,
        and the conversion profiled before the budget is taken as met.
+       Device bypass, once used to save time, gave wrong counts and is
+       off (design notes 1.17).
      - ``.ci/run`` prints its elapsed minutes
-     - yes; the budget is not reached
+     - yes; the budget is not reached (76 minutes in the CI run of commit
+       182cd23)
