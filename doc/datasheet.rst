@@ -88,10 +88,13 @@ conversion and switches the core off at once. RST_N low leaves CODE at 4095.
 ==============
 
 The figures below are from schematic simulations of the transistor core in
-ngspice, from the bench logs of the whole sign-off run of 2026-12-20
-(``.ci/run`` in a fresh clone at commit b79dfe8). The ring pair is drawn and checked on its
-own, but the core still simulates its schematic. Each figure names its
-bench, and the limits are the specification's.
+ngspice. The sensor and power-down figures come from the bench logs of the
+whole sign-off run of 2026-12-20 (``.ci/run`` in a fresh clone at commit
+b79dfe8), whose circuits are unchanged since, and the converter's from
+conversions run outside CI at commit 5a964ca (2026-12-21, without device
+bypass). The ring pair is drawn and checked on its own, but the core still
+simulates its schematic. Each figure names its bench, and the limits are
+the specification's.
 
 .. list-table::
    :header-rows: 1
@@ -113,14 +116,14 @@ bench, and the limits are the specification's.
      - 0.020 C
    * - Enable to first valid sample (converter bench)
      - 2.0 us
-     - not finished
-     - 1.00 us
-     - not finished
+     - 1.25 us
+     - 1.50 us
+     - not run
    * - Enable to DCO at its idle frequency (converter bench)
      - 2.0 us
-     - not finished
+     - 0.62 us
      - 0.66 us
-     - not finished
+     - not run
    * - Power-down current (power-down bench)
      - 2.0 uA
      -
@@ -128,19 +131,18 @@ bench, and the limits are the specification's.
      - 0.043 uA
    * - Code error of a full conversion (converter bench)
      - 2 LSB at tt, 4 LSB
-     - not finished
-     - 1.47 LSB
-     - not finished
+     - 6.20 LSB (unmet)
+     - 0.85 LSB
+     - not run
    * - Active power, 1.8 V, 27 C (converter bench)
      - 450 uW
-     - not finished
+     - 297 uW
      -
      -
 
-The converter's figures at ss_cold come from the earlier whole run at
-commit 723aa09, whose DCO counters had no error path; its other
-conversions did not finish, and those of the run at commit b79dfe8 had not
-finished when this page was written.
+The conversion at ff_hot of the same commit had not finished when this
+page was written. The code error at tt is not yet explained (design notes,
+section 1.17).
 
 The error after trim at ss_cold is set by the ring pair's K/f, which falls
 with temperature (design notes, sections 1.10 and 2.1). Between -40 and

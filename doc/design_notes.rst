@@ -628,6 +628,15 @@ Two causes were found.
   case without that excess; with the previous schedule it moved by 2 and
   5 codes at c = 1 and 2.
 
+With both changes (converter bench outside CI at commit 5a964ca,
+schematic, 2026-12-21) the conversion at ss_cold gave code 1584 against
+1584.85 (0.85 LSB) in 67.5 minutes, and the one at tt gave 1886 against
+1892.20 (6.20 LSB) in 73.3 minutes, with c = 2.44. The error at tt remains,
+now in the other direction, and its cause is not yet found; the rows stay
+in ``signoff/pending``. A single conversion's DCO quantization enters the
+code at c times its second difference over the window, about 0.7 LSB rms
+at tt, which does not account for it.
+
 2. Characterisation records
 ===========================
 
