@@ -23,7 +23,7 @@ set stop     6.96e-6
 
 # DCO calibration as the logic is built for it: cal units switched in
 # the DCO, window length in cycles and first idle interval after aen
-set cal_units  8
+set cal_units  9
 set cal_window 20
 set idle_start 20
 
@@ -238,6 +238,8 @@ puts [format "converter fa %.5f MHz, fb %.5f MHz, reading %.6f, VBE %.5f V, VDIV
     [expr {$fa / 1e6}] [expr {$fb / 1e6}] $reading $vbe $vdiv]
 puts [format "converter DCO idle %.4f MHz, with cal %.4f MHz, measured gD %.4f counts a unit and cycle, c for it %.4f" \
     [expr {$dco_idle / 1e6}] [expr {$dco_cal / 1e6}] $gain [expr {1.0 / $gain}]]
+puts [format "converter calibration difference %.1f counts over %d cycles of %d cal units" \
+    [expr {$gain * $cal_units * $cal_window}] $cal_window $cal_units]
 puts [format "converter wake from EN: VBE %.3f us, reading %.3f us (band %.2e), DCO %.3f us, idle window from %.3f us" \
     [expr {$vbe_time * 1e6}] [expr {$reading_time * 1e6}] $reading_band [expr {$dco_start * 1e6}] \
     [expr {($idle_from - $en_on) * 1e6}]]

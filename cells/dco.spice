@@ -80,9 +80,9 @@ XB13  vdco vss dump vs   pbias eb13  dco_unit
 XB14  vdco vss dump vs   pbias eb14  dco_unit
 
 * ---- calibration units ----------------------------------------------------
-* Eight units, because gD falls to about 0.28 count at ss and -40 C and a
-* window of 20 cycles must still see 40 counts of difference within a
-* wait of 64 cycles.
+* Nine units, because gD falls to 0.245 count at ss and -40 C in the
+* converter and a window of 20 cycles must still see 40 counts of
+* difference within a wait of 64 cycles. Eight gave 39.2.
 XC0   vdco vss vs   dump pbias cal   dco_unit
 XC1   vdco vss vs   dump pbias cal   dco_unit
 XC2   vdco vss vs   dump pbias cal   dco_unit
@@ -91,6 +91,7 @@ XC4   vdco vss vs   dump pbias cal   dco_unit
 XC5   vdco vss vs   dump pbias cal   dco_unit
 XC6   vdco vss vs   dump pbias cal   dco_unit
 XC7   vdco vss vs   dump pbias cal   dco_unit
+XC8   vdco vss vs   dump pbias cal   dco_unit
 
 * ---- ring ------------------------------------------------------------------
 X0    vs vdco vss n14  n0   p0   dco_cell

@@ -5,7 +5,7 @@
 `timescale 1ns/1ps
 
 module piatem_dsp #(
-    parameter int CAL_UNITS  = 8,
+    parameter int CAL_UNITS  = 9,
     parameter int CAL_WINDOW = 20,
     parameter int IDLE_START = 20
 ) (

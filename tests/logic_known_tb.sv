@@ -41,7 +41,9 @@ module logic_known_tb;
 
     wire [47:0] din = {y, en, rst_n, clk};
 
-    piatem_logic dut (
+    // Eight cal units here, one fewer than the core has, so that the gains
+    // of the calibrated cases below come out in whole counts.
+    piatem_logic #(.CAL_UNITS(CAL_UNITS)) dut (
         .din_upper (din[47:32]),
         .din_lower (din[31:0]),
         .dout      (dout)
