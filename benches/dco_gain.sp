@@ -3,15 +3,17 @@ PIATEM DCO unit gains
 * dco_gain.sp  DCO unit gains, static and pulsed
 * ------------------------------------------------------------------
 * Error bits come through drivers like the error counter's output and
-* change at 1.1 us steps after the wake:
-*   1.0  idle
-*   2.1  ea0 high
-*   3.2  eb0 high
-*   4.3  ea0 pulsed at 32 MHz
-*   5.4  eb0 pulsed the same way
-*   6.5  cal
-*   7.6  ea0 to ea7 high, 23 units
-*   8.7  eb0 to eb7 high, 7 units
+* change at these times (us) after the wake:
+*    1.0  idle
+*    2.1  ea0 high
+*    3.2  eb0 high
+*    4.3  ea0 pulsed at 32 MHz
+*    7.6  eb0 pulsed the same way
+*   10.9  cal
+*   12.0  ea0 to ea7 high, 23 units
+*   13.1  eb0 to eb7 high, 7 units
+* The pulsed steps last 3.3 us, because their ring periods scatter by
+* 1 to 1.5 % with the random pulse widths.
 .include benches/lib/bench_parts.spice
 
 * ------------------------------------------------------------------
@@ -42,20 +44,20 @@ rvref   vrefs  vref   500
 * so they sample only one part of its cycle.
 vramp   ramp   0      pulse(0 1 0 31.05n 0.2n 0 31.25n)
 vlevel  level  0      trrandom(1 31.25n 0 0.5 0.5)
-vgatea  gatea  0      pwl(0 0 4.3u 0 4.3002u 1 5.4u 1 5.4002u 0)
-vgateb  gateb  0      pwl(0 0 5.4u 0 5.4002u 1 6.5u 1 6.5002u 0)
+vgatea  gatea  0      pwl(0 0 4.3u 0 4.3002u 1 7.6u 1 7.6002u 0)
+vgateb  gateb  0      pwl(0 0 7.6u 0 7.6002u 1 10.9u 1 10.9002u 0)
 
 * ------------------------------------------------------------------
 * Controls
 * ------------------------------------------------------------------
 vaens   aens   0      pwl(0 0 50n 0 50.2n {vdd})
-vea0s   ea0st  0      pwl(0 0 2.1u 0 2.1002u {vdd} 3.2u {vdd} 3.2002u 0 7.6u 0 7.6002u {vdd} 8.7u {vdd} 8.7002u 0)
+vea0s   ea0st  0      pwl(0 0 2.1u 0 2.1002u {vdd} 3.2u {vdd} 3.2002u 0 12.0u 0 12.0002u {vdd} 13.1u {vdd} 13.1002u 0)
 bea0p   ea0in  ea0st  v = v(gatea) * {vdd} / (1 + exp(200 * (v(level) - v(ramp))))
-veb0s   eb0st  0      pwl(0 0 3.2u 0 3.2002u {vdd} 4.3u {vdd} 4.3002u 0 8.7u 0 8.7002u {vdd})
+veb0s   eb0st  0      pwl(0 0 3.2u 0 3.2002u {vdd} 4.3u {vdd} 4.3002u 0 13.1u 0 13.1002u {vdd})
 beb0p   eb0in  eb0st  v = v(gateb) * {vdd} / (1 + exp(200 * (v(level) - v(ramp))))
-vea1s   ea1in  0      pwl(0 0 7.6u 0 7.6002u {vdd} 8.7u {vdd} 8.7002u 0)
-veb1s   eb1in  0      pwl(0 0 8.7u 0 8.7002u {vdd})
-vcals   calin  0      pwl(0 0 6.5u 0 6.5002u {vdd} 7.6u {vdd} 7.6002u 0)
+vea1s   ea1in  0      pwl(0 0 12.0u 0 12.0002u {vdd} 13.1u {vdd} 13.1002u 0)
+veb1s   eb1in  0      pwl(0 0 13.1u 0 13.1002u {vdd})
+vcals   calin  0      pwl(0 0 10.9u 0 10.9002u {vdd} 12.0u {vdd} 12.0002u 0)
 
 xaen    aens   aen    vdd 0 bench_driver
 xcal    calin  cal    vdd 0 bench_driver
@@ -75,7 +77,7 @@ xdco    vddco 0 aen vref cal
 xin     p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 vdd 0 counter_inputs15
 
 .save v(xdco.n0) v(ea0) v(eb0) i(vidco) v(xdco.vs) v(xdco.vdco)
-.tran 1n 11.4u
+.tran 1n 16.8u
 .control
 run
 wrdata dco_ring.txt v(xdco.n0) v(ea0) v(eb0) i(vidco) v(xdco.vs) v(xdco.vdco)

@@ -8,24 +8,24 @@ source [file join $here lib measure.tcl]
 
 namespace eval dcogain {
     variable period     31.25e-9
-    variable cal_units  8
+    variable cal_units  9
     variable cal_window 20
     variable aen_on     50e-9
 
     # Start of each window of the deck, 0.1 us after its bits change, and
     # its length in clock cycles. The ring runs near 5 MHz idle at ss and
-    # -40 C and near 1.6 MHz on seven units at ff and 125 C, and every
-    # window needs three edges.
-    variable cycles {units_7 80}
+    # -40 C and down to 0.88 MHz on seven units at ff and 125 C with high
+    # passives, and every window needs three edges.
+    variable cycles {units_7 112 ea_pulsed 100 eb_pulsed 100}
     variable windows {
         idle        1.1e-6
         ea_static   2.2e-6
         eb_static   3.3e-6
         ea_pulsed   4.4e-6
-        eb_pulsed   5.5e-6
-        cal         6.6e-6
-        units_23    7.7e-6
-        units_7     8.8e-6
+        eb_pulsed   7.7e-6
+        cal        11.0e-6
+        units_23   12.1e-6
+        units_7    13.2e-6
     }
 }
 

@@ -45,20 +45,20 @@ proc flat {value end} {
 
 # Window frequencies in MHz: idle 8, ea 8.6, eb 7.7, pulsed ea 8.2 and
 # eb 7.9 at half duty, cal 11, 23 units 12, 7 units 4
-proc synthetic_run {{end 11.4e-6} {ring_end 11.4e-6}} {
+proc synthetic_run {{end 16.8e-6} {ring_end 16.8e-6}} {
     set ring [stepped_ring {
-        0      4e6
-        0.6e-6 8e6
-        2.1e-6 8.6e6
-        3.2e-6 7.7e6
-        4.3e-6 8.2e6
-        5.4e-6 7.9e6
-        6.5e-6 11e6
-        7.6e-6 12e6
-        8.7e-6 4e6
+        0       4e6
+        0.6e-6  8e6
+        2.1e-6  8.6e6
+        3.2e-6  7.7e6
+        4.3e-6  8.2e6
+        7.6e-6  7.9e6
+        10.9e-6 11e6
+        12.0e-6 12e6
+        13.1e-6 4e6
     } $ring_end]
-    set bit_a [pulsed_bit 4.3e-6 5.4e-6 15.625e-9 31.25e-9 $end]
-    set bit_b [pulsed_bit 5.4e-6 6.5e-6 15.625e-9 31.25e-9 $end]
+    set bit_a [pulsed_bit 4.3e-6 7.6e-6 15.625e-9 31.25e-9 $end]
+    set bit_b [pulsed_bit 7.6e-6 10.9e-6 15.625e-9 31.25e-9 $end]
     return [dcogain::figures $ring $bit_a $bit_b [flat 10e-6 $end] \
         [flat 0.9 $end] [flat 1.6 $end] 1.8]
 }
@@ -127,9 +127,9 @@ check figures_pulsed_gains_over_measured_duty {
 }
 
 check figures_calibration_per_unit {
-    # 3 MHz over eight units, and 20 cycles of eight units
-    near [dict get $synthetic gain_cal] 0.3515625 0.001
-    near [dict get $synthetic cal_counts] [expr {0.3515625 * 8 * 20}] 0.2
+    # 3 MHz over nine units, and 20 cycles of nine units
+    near [dict get $synthetic gain_cal] 0.3125 0.001
+    near [dict get $synthetic cal_counts] [expr {0.3125 * 9 * 20}] 0.2
 }
 
 check figures_start_power_headroom {
@@ -141,16 +141,16 @@ check figures_start_power_headroom {
 }
 
 check figures_short_run_fails {
-    fails {synthetic_run 11.4e-6 8.0e-6} *
+    fails {synthetic_run 16.8e-6 12.0e-6} *
 }
 
 check bit_duty_only_over_ring_periods {
     # 4 MHz ring, first rising crossing in the window at 4.5625 us; a bit
     # high from 4.4 to 4.55 us lies wholly before it
-    lassign [stepped_ring {0 4e6} 6e-6] times values
-    set bit [list {0 4.4e-6 4.4001e-6 4.55e-6 4.5501e-6 6e-6} {0 0 1.8 1.8 0 0}]
+    lassign [stepped_ring {0 4e6} 8e-6] times values
+    set bit [list {0 4.4e-6 4.4001e-6 4.55e-6 4.5501e-6 8e-6} {0 0 1.8 1.8 0 0}]
     near [dcogain::bit_duty $times $values $bit ea_pulsed 1.8] 0.0 1e-9
-    set high [list {0 6e-6} {1.8 1.8}]
+    set high [list {0 8e-6} {1.8 1.8}]
     near [dcogain::bit_duty $times $values $high ea_pulsed 1.8] 1.0 1e-9
 }
 
