@@ -54,8 +54,8 @@ set track_pitch     0.8
 set column_tracks   {vss vs vdd aenb ph - in - pin - out - x xb la lb}
 set column_external {vss vs vdd aenb in pin out ph}
 set column_width    13.6
-set device_gap      1.8
-set well_gap        3.0
+set device_gap      0.8
+set well_gap        2.0
 set channel_pitch   1.4
 set ring_pitch      2.0
 set channel_offset  2.0
@@ -230,10 +230,8 @@ proc build_column {cell devices tracks width reach} {
     set centre_x [expr {$width / 2.0}]
     set y 0.0
     set previous_body ""
-    set wells {}
     foreach {name model w l nets} $devices {
         lassign $nets drain gate source body
-        set type [string index $model 0]
         set parameters [list w $w l $l nf 1 guard 1 topc 1 botc 0]
 
         # Extra space between well groups and at the n to p change
@@ -246,9 +244,6 @@ proc build_column {cell devices tracks width reach} {
         set placed [place_device $name sky130_fd_pr__$model $parameters $centre_x [expr {$y + 1.6}] bottom]
         lassign $placed device x1 y1 x2 y2
         set centre_y [expr {($y1 + $y2) / 2.0}]
-        if {$type eq "p"} {
-            lappend wells [list $body $x1 $y1 $x2 $y2]
-        }
         lassign [mos_contacts $device] left right gate_rect tap
 
         # Diffusion contacts drop to two stripes below the device
@@ -275,21 +270,8 @@ proc build_column {cell devices tracks width reach} {
         set y [expr {$y2 + $device_gap}]
     }
 
-    # One well over each group of p devices with the same body
-    set groups [dict create]
-    foreach well $wells {
-        lassign $well body x1 y1 x2 y2
-        if {[dict exists $groups $body]} {
-            lassign [dict get $groups $body] gx1 gy1 gx2 gy2
-            dict set groups $body [list [expr {min($x1, $gx1)}] [expr {min($y1, $gy1)}] \
-                [expr {max($x2, $gx2)}] [expr {max($y2, $gy2)}]]
-        } else {
-            dict set groups $body [list $x1 $y1 $x2 $y2]
-        }
-    }
-    dict for {body box} $groups {
-        paint_rect nwell {*}$box
-    }
+    # Each p device keeps the generator's own well. A well merged over the
+    # steering node's devices coupled every track above it to that node.
 
     # Tracks
     set height $y
@@ -537,24 +519,40 @@ set ring_tracks [assign_ring_tracks [ring_nets]]
 set ring_count  [expr {[tcl::mathfunc::max {*}[dict values $ring_tracks]] + 1}]
 
 # Channel tracks from the array outwards. The vss track nearest the array
-# is the shield between the rings' wiring and the other ring's cells.
-set channel_nets [list vss vs vdd aenb]
+# is the shield between the rings' wiring and the other ring's cells, and
+# the ring nodes lie next to it to keep their drops short.
+set channel_nets [list vss]
 for {set t 0} {$t < $ring_count} {incr t} {
     lappend channel_nets ring$t
 }
+lappend channel_nets vs vdd aenb
 proc channel_y {ring net} {
     global channel_nets channel_pitch ring_pitch channel_offset slice_height
-    set index [lsearch -exact $channel_nets $net]
-    set supplies [expr {min($index, 4)}]
-    set rings    [expr {max($index - 4, 0)}]
-    set distance [expr {$channel_offset + $supplies * $channel_pitch + $rings * $ring_pitch}]
+    set distance $channel_offset
+    set previous ""
+    foreach item $channel_nets {
+        if {$previous ne ""} {
+            if {[string match ring* $item] && [string match ring* $previous]} {
+                set distance [expr {$distance + $ring_pitch}]
+            } else {
+                set distance [expr {$distance + $channel_pitch}]
+            }
+        }
+        if {$item eq $net} {
+            break
+        }
+        set previous $item
+    }
+    if {$item ne $net} {
+        error "no channel track for $net"
+    }
     if {$ring eq "a"} {
         return [expr {$slice_height + $distance}]
     }
     return [expr {-$distance}]
 }
-set channel_top    [expr {[channel_y a ring[expr {$ring_count - 1}]] + $channel_offset}]
-set channel_bottom [expr {[channel_y b ring[expr {$ring_count - 1}]] - $channel_offset}]
+set channel_top    [expr {[channel_y a [lindex $channel_nets end]] + $channel_offset}]
+set channel_bottom [expr {[channel_y b [lindex $channel_nets end]] - $channel_offset}]
 
 # ---- shared block and resistor row, left of the array --------------------
 set left_x -60.0
@@ -591,7 +589,7 @@ for {set k 0} {$k < $stages} {incr k} {
 
 # ---- channels ------------------------------------------------------------
 foreach ring {a b} {
-    foreach net [lrange $channel_nets 0 3] {
+    foreach net {vss vs vdd aenb} {
         wire m4 0.4 $left_x [channel_y $ring $net] $array_x1 [channel_y $ring $net]
     }
 }
