@@ -47,13 +47,14 @@ set resistor_pairs {{R1A R1B} {R2A R2B}}
 
 # ---- floor plan ----------------------------------------------------------
 set stages          15
-set track_pitch     0.8
+set track_pitch     0.72
 # Ring node tracks keep an empty slot on each side. With every slot filled
-# a ring node carried 44 fF of extracted wiring instead of 35 fF (signoff
-# extract, C only).
+# or taken by a supply, a ring node carried 49 fF of extracted wiring
+# instead of 40 fF (signoff extract, C only), although the columns were
+# narrower.
 set column_tracks   {vss vs vdd aenb ph - in - pin - out - x xb la lb}
 set column_external {vss vs vdd aenb in pin out ph}
-set column_width    13.6
+set column_width    12.4
 set device_gap      0.8
 set well_gap        2.0
 set channel_pitch   1.4
@@ -61,6 +62,13 @@ set ring_pitch      2.0
 set channel_offset  2.0
 set resistor_gap    1.0
 set band_pitch      0.7
+
+# Stages are placed in folded order (0 14 1 13 ...), so the wrap-around
+# nodes are no longer than the rest and none runs the length of the array
+set stage_order {}
+for {set k 0} {$k < $stages} {incr k} {
+    lappend stage_order [expr {$k % 2 ? $stages - 1 - $k / 2 : $k / 2}]
+}
 
 set root   [file dirname [file dirname [file normalize [info script]]]]
 set output [file join $root build layout]
@@ -478,7 +486,7 @@ proc assign_ring_tracks {nets} {
         lassign $net k members
         set stagelist {}
         foreach member $members {
-            lappend stagelist [lindex $member 0]
+            lappend stagelist [lsearch -exact $::stage_order [lindex $member 0]]
         }
         lappend spans [list $k [tcl::mathfunc::min {*}$stagelist] [tcl::mathfunc::max {*}$stagelist]]
     }
@@ -570,11 +578,11 @@ set array_x0 [expr {ceil($resistor_right + 6.0)}]
 set array_x1 [expr {$array_x0 + 2 * $stages * $column_width}]
 
 # ---- interleaved slices --------------------------------------------------
-# Columns run A0 B0 A1 B1 ..., and ring B's slices are flipped so that
+# Columns run A0 B0 A14 B14 A1 B1 ..., and ring B's slices are flipped so that
 # their wiring leaves the array on the opposite side from ring A's.
 proc column_x {ring stage} {
     global array_x0 column_width
-    set index [expr {2 * $stage + ($ring eq "b" ? 1 : 0)}]
+    set index [expr {2 * [lsearch -exact $::stage_order $stage] + ($ring eq "b" ? 1 : 0)}]
     return [expr {$array_x0 + $index * $column_width}]
 }
 for {set k 0} {$k < $stages} {incr k} {
