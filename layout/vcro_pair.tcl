@@ -51,10 +51,10 @@ set track_pitch     0.72
 # Ring node tracks keep an empty slot on each side. With every slot filled
 # or taken by a supply, a ring node carried 49 fF of extracted wiring
 # instead of 40 fF (signoff extract, C only), although the columns were
-# narrower.
-set column_tracks   {vss vs vdd aenb ph - in - pin - out - x xb la lb}
+# narrower. They share their slots with the buffer's nets further down.
+set column_tracks   {vss xb vs vdd aenb ph - in/la - pin/lb - out/x}
 set column_external {vss vs vdd aenb in pin out ph}
-set column_width    12.4
+set column_width    10.3
 set device_gap      0.8
 set well_gap        2.0
 set channel_pitch   1.4
@@ -202,9 +202,16 @@ proc centre {rect} {
 # on its own horizontal metal2 stripe, and every net runs as one vertical
 # metal3 track, so no two stripes ever share a height.
 
+# A slot such as in/la holds two nets whose tracks lie at different heights
 proc track_x {tracks net} {
     global track_pitch
-    set index [lsearch -exact $tracks $net]
+    set index -1
+    for {set k 0} {$k < [llength $tracks]} {incr k} {
+        if {$net in [split [lindex $tracks $k] /]} {
+            set index $k
+            break
+        }
+    }
     if {$index < 0} {
         error "no track for net $net"
     }
@@ -283,16 +290,26 @@ proc build_column {cell devices tracks width reach} {
 
     # Tracks
     set height $y
-    foreach net [lsearch -all -inline -not -exact $tracks -] {
-        set low  [expr {[tcl::mathfunc::min {*}$::track_levels($net)] - 0.19}]
-        set high [expr {[tcl::mathfunc::max {*}$::track_levels($net)] + 0.19}]
-        if {$reach eq "all"} {
-            set low 0
+    foreach slot [lsearch -all -inline -not -exact $tracks -] {
+        set spans {}
+        foreach net [split $slot /] {
+            set low  [expr {[tcl::mathfunc::min {*}$::track_levels($net)] - 0.19}]
+            set high [expr {[tcl::mathfunc::max {*}$::track_levels($net)] + 0.19}]
+            if {$reach eq "all"} {
+                set low 0
+            }
+            if {$reach eq "all" || $net in $reach} {
+                set high $height
+            }
+            wire m3 0.42 [track_x $tracks $net] $low [track_x $tracks $net] $high
+            lappend spans [list $low $high]
         }
-        if {$reach eq "all" || $net in $reach} {
-            set high $height
+        set spans [lsort -real -index 0 $spans]
+        for {set k 1} {$k < [llength $spans]} {incr k} {
+            if {[lindex $spans $k 0] - [lindex $spans [expr {$k - 1}] 1] < 0.3} {
+                error "tracks of slot $slot overlap"
+            }
         }
-        wire m3 0.42 [track_x $tracks $net] $low [track_x $tracks $net] $high
     }
     save $cell
     select top cell
