@@ -45,6 +45,11 @@ set resistors {
 }
 set resistor_pairs {{R1A R1B} {R2A R2B}}
 
+# ---- device pairs ----------------------------------------------------------
+# Equal ring devices that share a row and one guard column, to shorten the
+# ring node tracks
+set paired_devices {{MP1 MP2} {MN1 MN2}}
+
 # ---- floor plan ----------------------------------------------------------
 set stages          15
 set track_pitch     0.72
@@ -236,6 +241,34 @@ proc offset_stripe {tracks net x y dx dy} {
     stripe $tracks $net $vx $vy
 }
 
+# Rows of the column: one device each, or a pair named in paired_devices
+proc device_rows {devices} {
+    global paired_devices
+    set rows {}
+    foreach {name model w l nets} $devices {
+        set device [list $name $model $w $l $nets]
+        set previous [lindex $rows end 0]
+        if {[list [lindex $previous 0] $name] in $paired_devices && [llength [lindex $rows end]] == 1} {
+            if {[lrange $previous 1 3] ne [list $model $w $l]} {
+                error "paired devices [lindex $previous 0] and $name differ"
+            }
+            lset rows end [list $previous $device]
+        } else {
+            lappend rows [list $device]
+        }
+    }
+    return $rows
+}
+
+proc move_device {name x y} {
+    global scale
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    set half_width [expr {($x2 - $x1) / (2.0 * $scale)}]
+    move to [internal [expr {$x - $half_width}]] [internal $y]
+    select clear
+}
+
 # Tracks span their own vias, and those in reach run on to the top edge
 # (the channel side) or, with reach all, over the whole height.
 proc build_column {cell devices tracks width reach} {
@@ -245,9 +278,8 @@ proc build_column {cell devices tracks width reach} {
     set centre_x [expr {$width / 2.0}]
     set y 0.0
     set previous_body ""
-    foreach {name model w l nets} $devices {
-        lassign $nets drain gate source body
-        set parameters [list w $w l $l nf 1 guard 1 topc 1 botc 0]
+    foreach row [device_rows $devices] {
+        set body [lindex $row 0 4 3]
 
         # Extra space between well groups and at the n to p change
         if {$previous_body ne "" && $body ne $previous_body} {
@@ -255,33 +287,64 @@ proc build_column {cell devices tracks width reach} {
         }
         set previous_body $body
 
-        # Place above the terminals' stripes
-        set placed [place_device $name sky130_fd_pr__$model $parameters $centre_x [expr {$y + 1.6}] bottom]
-        lassign $placed device x1 y1 x2 y2
-        set centre_y [expr {($y1 + $y2) / 2.0}]
-        lassign [mos_contacts $device] left right gate_rect tap
-
-        # Diffusion contacts drop to two stripes below the device
-        set levels [list [expr {$y1 - 0.45}] [expr {$y1 - 1.15}]]
-        foreach rect [list $left $right] net [list $source $drain] level $levels {
-            lassign $rect cx1 cy1 cx2 cy2
-            set x [expr {$centre_x + ($cx1 + $cx2) / 2.0}]
-            paint_rect m1 [expr {$centre_x + $cx1 - 0.03}] [expr {$level - 0.13}] \
-                [expr {$centre_x + $cx2 + 0.03}] [expr {$centre_y + $cy1}]
-            stripe $tracks $net $x $level
+        # Place above the terminals' stripes. A pair shares one guard column,
+        # so the second device sits one guard pitch to the right.
+        set placed {}
+        set centres {}
+        set x $centre_x
+        foreach device $row {
+            lassign $device name model w l nets
+            set parameters [list w $w l $l nf 1 guard 1 topc 1 botc 0]
+            set instance [place_device $name sky130_fd_pr__$model $parameters $x [expr {$y + 1.6}] bottom]
+            if {[llength $row] == 2 && [llength $placed] == 0} {
+                lassign $instance generated x1 y1 x2 y2
+                lassign [centre [lindex [mos_contacts $generated] 3]] tap_x
+                set pitch [expr {-2.0 * $tap_x}]
+                set x [expr {$centre_x - $pitch / 2.0}]
+                move_device $name $x [expr {$y + 1.6}]
+                set instance [list $generated [expr {$x1 - $pitch / 2.0}] $y1 [expr {$x2 - $pitch / 2.0}] $y2]
+                lappend centres $x
+                set x [expr {$centre_x + $pitch / 2.0}]
+            } else {
+                lappend centres $x
+            }
+            lappend placed $instance
         }
 
-        # Gate above its contact
-        lassign [centre $gate_rect] gx gy
-        offset_stripe $tracks $gate [expr {$centre_x + $gx}] [expr {$centre_y + $gy}] 0 0.4
+        set y2 $y
+        set index 0
+        foreach device $row instance $placed centre $centres {
+            lassign $device name model w l nets
+            lassign $nets drain gate source body
+            lassign $instance generated x1 y1 x2 y2
+            set centre_y [expr {($y1 + $y2) / 2.0}]
+            lassign [mos_contacts $generated] left right gate_rect tap
 
-        # Body from the low end of the left tap, clear of a short gate's contact
-        lassign $tap tx1 ty1 tx2 ty2
-        set bx [expr {$centre_x + ($tx1 + $tx2) / 2.0}]
-        set by [expr {$centre_y + $ty1 + 0.2}]
-        mcon_at $bx $by
-        offset_stripe $tracks $body $bx $by -0.45 0
+            # Diffusion contacts drop to two stripes below the device
+            set levels [list [expr {$y1 - 0.45}] [expr {$y1 - 1.15}]]
+            foreach rect [list $left $right] net [list $source $drain] level $levels {
+                lassign $rect cx1 cy1 cx2 cy2
+                set x [expr {$centre + ($cx1 + $cx2) / 2.0}]
+                paint_rect m1 [expr {$centre + $cx1 - 0.03}] [expr {$level - 0.13}] \
+                    [expr {$centre + $cx2 + 0.03}] [expr {$centre_y + $cy1}]
+                stripe $tracks $net $x $level
+            }
 
+            # Gate above its contact
+            lassign [centre $gate_rect] gx gy
+            offset_stripe $tracks $gate [expr {$centre + $gx}] [expr {$centre_y + $gy}] 0 0.4
+
+            # Body from the low end of the left tap, clear of a short gate's
+            # contact. A pair's second device shares the first one's guard.
+            if {$index == 0} {
+                lassign $tap tx1 ty1 tx2 ty2
+                set bx [expr {$centre + ($tx1 + $tx2) / 2.0}]
+                set by [expr {$centre_y + $ty1 + 0.2}]
+                mcon_at $bx $by
+                offset_stripe $tracks $body $bx $by [expr {[llength $row] == 2 ? 0.45 : -0.45}] 0
+            }
+            incr index
+        }
         set y [expr {$y2 + $device_gap}]
     }
 
