@@ -57,9 +57,12 @@ set track_pitch     0.72
 # or taken by a supply, a ring node carried 49 fF of extracted wiring
 # instead of 40 fF (signoff extract, C only), although the columns were
 # narrower. They share their slots with the buffer's nets further down.
-set column_tracks   {vss xb vs vdd aenb ph - in/la - pin/lb - out/x}
-set column_external {vss vs vdd aenb in pin out ph}
-set column_width    10.3
+set column_tracks   {vss xb vs/vdd ph aenb in/la - pin/lb - out/x}
+set column_external {vss vs in pin out ph}
+# vdd and aenb leave each slice at its far end, into the other ring's
+# channel, so they take no slot beside the ring nodes
+set column_far      {vdd aenb}
+set column_width    8.6
 set device_gap      0.8
 set well_gap        2.0
 set channel_pitch   1.4
@@ -269,9 +272,10 @@ proc move_device {name x y} {
     select clear
 }
 
-# Tracks span their own vias, and those in reach run on to the top edge
-# (the channel side) or, with reach all, over the whole height.
-proc build_column {cell devices tracks width reach} {
+# Tracks span their own vias. Those in reach run on to the top edge (the
+# channel side), those in far down to the bottom edge, and with reach all
+# every track runs over the whole height.
+proc build_column {cell devices tracks width reach {far {}}} {
     global device_gap well_gap
     array unset ::track_levels
     load $cell
@@ -358,7 +362,7 @@ proc build_column {cell devices tracks width reach} {
         foreach net [split $slot /] {
             set low  [expr {[tcl::mathfunc::min {*}$::track_levels($net)] - 0.19}]
             set high [expr {[tcl::mathfunc::max {*}$::track_levels($net)] + 0.19}]
-            if {$reach eq "all"} {
+            if {$reach eq "all" || $net in $far} {
                 set low 0
             }
             if {$reach eq "all" || $net in $reach} {
@@ -597,7 +601,7 @@ proc assign_ring_tracks {nets} {
 # ==========================================================================
 
 # ---- cell slice and shared devices ---------------------------------------
-set slice_height  [build_column vcro_slice $cell_devices $column_tracks $column_width $column_external]
+set slice_height  [build_column vcro_slice $cell_devices $column_tracks $column_width $column_external $column_far]
 set shared_tracks {vss vdd vdb aen aenb}
 set shared_width  [expr {[llength $shared_tracks] * $track_pitch + 6.0}]
 set shared_height [build_column vcro_shared $shared_devices $shared_tracks $shared_width all]
@@ -682,7 +686,7 @@ foreach ring {a b} {
     }
 }
 
-# Slice tracks into their own channel
+# Slice tracks into their own channel, and vdd and aenb into the other
 foreach ring {a b} {
     set edge [expr {$ring eq "a" ? $slice_height : 0.0}]
     set far  [expr {$ring eq "a" ? $channel_top : $channel_bottom}]
@@ -700,6 +704,13 @@ foreach ring {a b} {
             } else {
                 via3_at $x [channel_y $ring $net]
             }
+        }
+        set other [expr {$ring eq "a" ? "b" : "a"}]
+        set far_edge [expr {$ring eq "a" ? 0.0 : $slice_height}]
+        foreach net $column_far {
+            set x [expr {$x0 + [track_x $column_tracks $net]}]
+            wire m3 0.42 $x $far_edge $x [channel_y $other $net]
+            via3_at $x [channel_y $other $net]
         }
     }
 }
