@@ -57,17 +57,17 @@ set track_pitch     0.72
 # or taken by a supply, a ring node carried 49 fF of extracted wiring
 # instead of 40 fF (signoff extract, C only), although the columns were
 # narrower. They share their slots with the buffer's nets further down.
-set column_tracks   {vss xb vs/vdd ph aenb in/la - pin/lb - out/x}
+set column_tracks   {vss vs/vdd xb ph aenb in/la - pin/lb - out/x}
 set column_external {vss vs in pin out ph}
 # vdd and aenb leave each slice at its far end, into the other ring's
 # channel, so they take no slot beside the ring nodes
 set column_far      {vdd aenb}
 set column_width    8.6
 set device_gap      0.8
-set well_gap        2.0
+set well_gap        1.4
 set channel_pitch   1.4
 set ring_pitch      2.0
-set channel_offset  2.0
+set channel_offset  1.0
 set resistor_gap    1.0
 set band_pitch      0.7
 
