@@ -63,7 +63,10 @@ set column_external {vss vs in pin out ph}
 # channel, so they take no slot beside the ring nodes
 set column_far      {vdd aenb}
 set column_width    8.6
-set device_gap      0.8
+set device_gap      0.5
+# Gate contacts are cut to this length on long gates. A contact along the
+# whole of a 4 um gate put about 0.6 fF more on each ring node it drives.
+set gate_contact    1.0
 set well_gap        1.4
 set channel_pitch   1.4
 set ring_pitch      2.0
@@ -276,7 +279,7 @@ proc move_device {name x y} {
 # channel side), those in far down to the bottom edge, and with reach all
 # every track runs over the whole height.
 proc build_column {cell devices tracks width reach {far {}}} {
-    global device_gap well_gap
+    global device_gap well_gap gate_contact
     array unset ::track_levels
     load $cell
     set centre_x [expr {$width / 2.0}]
@@ -298,7 +301,8 @@ proc build_column {cell devices tracks width reach {far {}}} {
         set x $centre_x
         foreach device $row {
             lassign $device name model w l nets
-            set parameters [list w $w l $l nf 1 guard 1 topc 1 botc 0]
+            set cover [expr {min(100, int(100 * $gate_contact / $l))}]
+            set parameters [list w $w l $l nf 1 guard 1 topc 1 botc 0 polycov $cover]
             set instance [place_device $name sky130_fd_pr__$model $parameters $x [expr {$y + 1.6}] bottom]
             if {[llength $row] == 2 && [llength $placed] == 0} {
                 lassign $instance generated x1 y1 x2 y2
