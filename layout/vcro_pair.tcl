@@ -3,10 +3,10 @@
 # ==========================================================================
 
 # ---- cell devices --------------------------------------------------------
-# One row per device of a delay cell slice, from the far end to the ring's
-# channel, with its nets in the order drain gate source body. The ring
-# node devices sit next to the channel to keep the in, pin and out tracks
-# short. MC is the slice's phase clamp, which the schematic holds in vcro_pair.
+# Devices of a delay cell slice, from the far end to the ring's channel,
+# with their nets in the order drain gate source body. The ring node
+# devices sit next to the channel to keep the in, pin and out tracks short.
+# MC is the slice's phase clamp, which the schematic holds in vcro_pair.
 set cell_devices {
     MP4  pfet_01v8      0.42  1     {la   lb   vdd vdd}
     MP5  pfet_01v8      0.42  1     {lb   la   vdd vdd}
@@ -65,7 +65,7 @@ set column_far      {vdd aenb}
 set column_width    8.6
 set device_gap      0.5
 # Gate contacts are cut to this length on long gates. A contact along the
-# whole of a 4 um gate put about 0.6 fF more on each ring node it drives.
+# whole of a 4 um gate added 0.2 fF to the mean ring node (signoff extract).
 set gate_contact    1.0
 set well_gap        1.4
 set channel_pitch   1.4
