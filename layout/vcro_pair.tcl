@@ -3,10 +3,10 @@
 # ==========================================================================
 
 # ---- cell devices --------------------------------------------------------
-# One row per device of a delay cell slice, from the far end to the ring's
-# channel, with its nets in the order drain gate source body. The ring
-# node devices sit next to the channel to keep the in, pin and out tracks
-# short. MC is the slice's phase clamp, which the schematic holds in vcro_pair.
+# Devices of a delay cell slice, from the far end to the ring's channel,
+# with their nets in the order drain gate source body. The ring node
+# devices sit next to the channel to keep the in, pin and out tracks short.
+# MC is the slice's phase clamp, which the schematic holds in vcro_pair.
 set cell_devices {
     MP4  pfet_01v8      0.42  1     {la   lb   vdd vdd}
     MP5  pfet_01v8      0.42  1     {lb   la   vdd vdd}
@@ -45,22 +45,41 @@ set resistors {
 }
 set resistor_pairs {{R1A R1B} {R2A R2B}}
 
+# ---- device pairs ----------------------------------------------------------
+# Equal ring devices that share a row and one guard column, to shorten the
+# ring node tracks
+set paired_devices {{MP1 MP2} {MN1 MN2}}
+
 # ---- floor plan ----------------------------------------------------------
 set stages          15
-set track_pitch     0.8
+set track_pitch     0.72
 # Ring node tracks keep an empty slot on each side. With every slot filled
-# a ring node carried 44 fF of extracted wiring instead of 35 fF (signoff
-# extract, C only).
-set column_tracks   {vss vs vdd aenb ph - in - pin - out - x xb la lb}
-set column_external {vss vs vdd aenb in pin out ph}
-set column_width    13.6
-set device_gap      1.8
-set well_gap        3.0
+# or taken by a supply, a ring node carried 49 fF of extracted wiring
+# instead of 40 fF (signoff extract, C only), although the columns were
+# narrower. They share their slots with the buffer's nets further down.
+set column_tracks   {vss vs/vdd xb ph aenb in/la - pin/lb - out/x}
+set column_external {vss vs in pin out ph}
+# vdd and aenb leave each slice at its far end, into the other ring's
+# channel, so they take no slot beside the ring nodes
+set column_far      {vdd aenb}
+set column_width    8.6
+set device_gap      0.5
+# Gate contacts are cut to this length on long gates. A contact along the
+# whole of a 4 um gate added 0.2 fF to the mean ring node (signoff extract).
+set gate_contact    1.0
+set well_gap        1.4
 set channel_pitch   1.4
 set ring_pitch      2.0
-set channel_offset  2.0
+set channel_offset  1.0
 set resistor_gap    1.0
 set band_pitch      0.7
+
+# Stages are placed in folded order (0 14 1 13 ...), so the wrap-around
+# nodes are no longer than the rest and none runs the length of the array
+set stage_order {}
+for {set k 0} {$k < $stages} {incr k} {
+    lappend stage_order [expr {$k % 2 ? $stages - 1 - $k / 2 : $k / 2}]
+}
 
 set root   [file dirname [file dirname [file normalize [info script]]]]
 set output [file join $root build layout]
@@ -194,9 +213,16 @@ proc centre {rect} {
 # on its own horizontal metal2 stripe, and every net runs as one vertical
 # metal3 track, so no two stripes ever share a height.
 
+# A slot such as in/la holds two nets whose tracks lie at different heights
 proc track_x {tracks net} {
     global track_pitch
-    set index [lsearch -exact $tracks $net]
+    set index -1
+    for {set k 0} {$k < [llength $tracks]} {incr k} {
+        if {$net in [split [lindex $tracks $k] /]} {
+            set index $k
+            break
+        }
+    }
     if {$index < 0} {
         error "no track for net $net"
     }
@@ -221,20 +247,46 @@ proc offset_stripe {tracks net x y dx dy} {
     stripe $tracks $net $vx $vy
 }
 
-# Tracks span their own vias, and those in reach run on to the top edge
-# (the channel side) or, with reach all, over the whole height.
-proc build_column {cell devices tracks width reach} {
-    global device_gap well_gap
+# Rows of the column: one device each, or a pair named in paired_devices
+proc device_rows {devices} {
+    global paired_devices
+    set rows {}
+    foreach {name model w l nets} $devices {
+        set device [list $name $model $w $l $nets]
+        set previous [lindex $rows end 0]
+        if {[list [lindex $previous 0] $name] in $paired_devices && [llength [lindex $rows end]] == 1} {
+            if {[lrange $previous 1 3] ne [list $model $w $l]} {
+                error "paired devices [lindex $previous 0] and $name differ"
+            }
+            lset rows end [list $previous $device]
+        } else {
+            lappend rows [list $device]
+        }
+    }
+    return $rows
+}
+
+proc move_device {name x y} {
+    global scale
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    set half_width [expr {($x2 - $x1) / (2.0 * $scale)}]
+    move to [internal [expr {$x - $half_width}]] [internal $y]
+    select clear
+}
+
+# Tracks span their own vias. Those in reach run on to the top edge (the
+# channel side), those in far down to the bottom edge, and with reach all
+# every track runs over the whole height.
+proc build_column {cell devices tracks width reach {far {}}} {
+    global device_gap well_gap gate_contact
     array unset ::track_levels
     load $cell
     set centre_x [expr {$width / 2.0}]
     set y 0.0
     set previous_body ""
-    set wells {}
-    foreach {name model w l nets} $devices {
-        lassign $nets drain gate source body
-        set type [string index $model 0]
-        set parameters [list w $w l $l nf 1 guard 1 topc 1 botc 0]
+    foreach row [device_rows $devices] {
+        set body [lindex $row 0 4 3]
 
         # Extra space between well groups and at the n to p change
         if {$previous_body ne "" && $body ne $previous_body} {
@@ -242,67 +294,93 @@ proc build_column {cell devices tracks width reach} {
         }
         set previous_body $body
 
-        # Place above the terminals' stripes
-        set placed [place_device $name sky130_fd_pr__$model $parameters $centre_x [expr {$y + 1.6}] bottom]
-        lassign $placed device x1 y1 x2 y2
-        set centre_y [expr {($y1 + $y2) / 2.0}]
-        if {$type eq "p"} {
-            lappend wells [list $body $x1 $y1 $x2 $y2]
+        # Place above the terminals' stripes. A pair shares one guard column,
+        # so the second device sits one guard pitch to the right.
+        set placed {}
+        set centres {}
+        set x $centre_x
+        foreach device $row {
+            lassign $device name model w l nets
+            set cover [expr {min(100, int(100 * $gate_contact / $l))}]
+            set parameters [list w $w l $l nf 1 guard 1 topc 1 botc 0 polycov $cover]
+            set instance [place_device $name sky130_fd_pr__$model $parameters $x [expr {$y + 1.6}] bottom]
+            if {[llength $row] == 2 && [llength $placed] == 0} {
+                lassign $instance generated x1 y1 x2 y2
+                lassign [centre [lindex [mos_contacts $generated] 3]] tap_x
+                set pitch [expr {-2.0 * $tap_x}]
+                set x [expr {$centre_x - $pitch / 2.0}]
+                move_device $name $x [expr {$y + 1.6}]
+                set instance [list $generated [expr {$x1 - $pitch / 2.0}] $y1 [expr {$x2 - $pitch / 2.0}] $y2]
+                lappend centres $x
+                set x [expr {$centre_x + $pitch / 2.0}]
+            } else {
+                lappend centres $x
+            }
+            lappend placed $instance
         }
-        lassign [mos_contacts $device] left right gate_rect tap
 
-        # Diffusion contacts drop to two stripes below the device
-        set levels [list [expr {$y1 - 0.45}] [expr {$y1 - 1.15}]]
-        foreach rect [list $left $right] net [list $source $drain] level $levels {
-            lassign $rect cx1 cy1 cx2 cy2
-            set x [expr {$centre_x + ($cx1 + $cx2) / 2.0}]
-            paint_rect m1 [expr {$centre_x + $cx1 - 0.03}] [expr {$level - 0.13}] \
-                [expr {$centre_x + $cx2 + 0.03}] [expr {$centre_y + $cy1}]
-            stripe $tracks $net $x $level
+        set y2 $y
+        set index 0
+        foreach device $row instance $placed centre $centres {
+            lassign $device name model w l nets
+            lassign $nets drain gate source body
+            lassign $instance generated x1 y1 x2 y2
+            set centre_y [expr {($y1 + $y2) / 2.0}]
+            lassign [mos_contacts $generated] left right gate_rect tap
+
+            # Diffusion contacts drop to two stripes below the device
+            set levels [list [expr {$y1 - 0.45}] [expr {$y1 - 1.15}]]
+            foreach rect [list $left $right] net [list $source $drain] level $levels {
+                lassign $rect cx1 cy1 cx2 cy2
+                set x [expr {$centre + ($cx1 + $cx2) / 2.0}]
+                paint_rect m1 [expr {$centre + $cx1 - 0.03}] [expr {$level - 0.13}] \
+                    [expr {$centre + $cx2 + 0.03}] [expr {$centre_y + $cy1}]
+                stripe $tracks $net $x $level
+            }
+
+            # Gate above its contact
+            lassign [centre $gate_rect] gx gy
+            offset_stripe $tracks $gate [expr {$centre + $gx}] [expr {$centre_y + $gy}] 0 0.4
+
+            # Body from the low end of the left tap, clear of a short gate's
+            # contact. A pair's second device shares the first one's guard.
+            if {$index == 0} {
+                lassign $tap tx1 ty1 tx2 ty2
+                set bx [expr {$centre + ($tx1 + $tx2) / 2.0}]
+                set by [expr {$centre_y + $ty1 + 0.2}]
+                mcon_at $bx $by
+                offset_stripe $tracks $body $bx $by [expr {[llength $row] == 2 ? 0.45 : -0.45}] 0
+            }
+            incr index
         }
-
-        # Gate above its contact
-        lassign [centre $gate_rect] gx gy
-        offset_stripe $tracks $gate [expr {$centre_x + $gx}] [expr {$centre_y + $gy}] 0 0.4
-
-        # Body from the low end of the left tap, clear of a short gate's contact
-        lassign $tap tx1 ty1 tx2 ty2
-        set bx [expr {$centre_x + ($tx1 + $tx2) / 2.0}]
-        set by [expr {$centre_y + $ty1 + 0.2}]
-        mcon_at $bx $by
-        offset_stripe $tracks $body $bx $by -0.45 0
-
         set y [expr {$y2 + $device_gap}]
     }
 
-    # One well over each group of p devices with the same body
-    set groups [dict create]
-    foreach well $wells {
-        lassign $well body x1 y1 x2 y2
-        if {[dict exists $groups $body]} {
-            lassign [dict get $groups $body] gx1 gy1 gx2 gy2
-            dict set groups $body [list [expr {min($x1, $gx1)}] [expr {min($y1, $gy1)}] \
-                [expr {max($x2, $gx2)}] [expr {max($y2, $gy2)}]]
-        } else {
-            dict set groups $body [list $x1 $y1 $x2 $y2]
-        }
-    }
-    dict for {body box} $groups {
-        paint_rect nwell {*}$box
-    }
+    # Each p device keeps the generator's own well. A well merged over the
+    # steering node's devices coupled every track above it to that node.
 
     # Tracks
     set height $y
-    foreach net [lsearch -all -inline -not -exact $tracks -] {
-        set low  [expr {[tcl::mathfunc::min {*}$::track_levels($net)] - 0.19}]
-        set high [expr {[tcl::mathfunc::max {*}$::track_levels($net)] + 0.19}]
-        if {$reach eq "all"} {
-            set low 0
+    foreach slot [lsearch -all -inline -not -exact $tracks -] {
+        set spans {}
+        foreach net [split $slot /] {
+            set low  [expr {[tcl::mathfunc::min {*}$::track_levels($net)] - 0.19}]
+            set high [expr {[tcl::mathfunc::max {*}$::track_levels($net)] + 0.19}]
+            if {$reach eq "all" || $net in $far} {
+                set low 0
+            }
+            if {$reach eq "all" || $net in $reach} {
+                set high $height
+            }
+            wire m3 0.42 [track_x $tracks $net] $low [track_x $tracks $net] $high
+            lappend spans [list $low $high]
         }
-        if {$reach eq "all" || $net in $reach} {
-            set high $height
+        set spans [lsort -real -index 0 $spans]
+        for {set k 1} {$k < [llength $spans]} {incr k} {
+            if {[lindex $spans $k 0] - [lindex $spans [expr {$k - 1}] 1] < 0.3} {
+                error "tracks of slot $slot overlap"
+            }
         }
-        wire m3 0.42 [track_x $tracks $net] $low [track_x $tracks $net] $high
     }
     save $cell
     select top cell
@@ -496,7 +574,7 @@ proc assign_ring_tracks {nets} {
         lassign $net k members
         set stagelist {}
         foreach member $members {
-            lappend stagelist [lindex $member 0]
+            lappend stagelist [lsearch -exact $::stage_order [lindex $member 0]]
         }
         lappend spans [list $k [tcl::mathfunc::min {*}$stagelist] [tcl::mathfunc::max {*}$stagelist]]
     }
@@ -527,7 +605,7 @@ proc assign_ring_tracks {nets} {
 # ==========================================================================
 
 # ---- cell slice and shared devices ---------------------------------------
-set slice_height  [build_column vcro_slice $cell_devices $column_tracks $column_width $column_external]
+set slice_height  [build_column vcro_slice $cell_devices $column_tracks $column_width $column_external $column_far]
 set shared_tracks {vss vdd vdb aen aenb}
 set shared_width  [expr {[llength $shared_tracks] * $track_pitch + 6.0}]
 set shared_height [build_column vcro_shared $shared_devices $shared_tracks $shared_width all]
@@ -537,24 +615,40 @@ set ring_tracks [assign_ring_tracks [ring_nets]]
 set ring_count  [expr {[tcl::mathfunc::max {*}[dict values $ring_tracks]] + 1}]
 
 # Channel tracks from the array outwards. The vss track nearest the array
-# is the shield between the rings' wiring and the other ring's cells.
-set channel_nets [list vss vs vdd aenb]
+# is the shield between the rings' wiring and the other ring's cells, and
+# the ring nodes lie next to it to keep their drops short.
+set channel_nets [list vss]
 for {set t 0} {$t < $ring_count} {incr t} {
     lappend channel_nets ring$t
 }
+lappend channel_nets vs vdd aenb
 proc channel_y {ring net} {
     global channel_nets channel_pitch ring_pitch channel_offset slice_height
-    set index [lsearch -exact $channel_nets $net]
-    set supplies [expr {min($index, 4)}]
-    set rings    [expr {max($index - 4, 0)}]
-    set distance [expr {$channel_offset + $supplies * $channel_pitch + $rings * $ring_pitch}]
+    set distance $channel_offset
+    set previous ""
+    foreach item $channel_nets {
+        if {$previous ne ""} {
+            if {[string match ring* $item] && [string match ring* $previous]} {
+                set distance [expr {$distance + $ring_pitch}]
+            } else {
+                set distance [expr {$distance + $channel_pitch}]
+            }
+        }
+        if {$item eq $net} {
+            break
+        }
+        set previous $item
+    }
+    if {$item ne $net} {
+        error "no channel track for $net"
+    }
     if {$ring eq "a"} {
         return [expr {$slice_height + $distance}]
     }
     return [expr {-$distance}]
 }
-set channel_top    [expr {[channel_y a ring[expr {$ring_count - 1}]] + $channel_offset}]
-set channel_bottom [expr {[channel_y b ring[expr {$ring_count - 1}]] - $channel_offset}]
+set channel_top    [expr {[channel_y a [lindex $channel_nets end]] + $channel_offset}]
+set channel_bottom [expr {[channel_y b [lindex $channel_nets end]] - $channel_offset}]
 
 # ---- shared block and resistor row, left of the array --------------------
 set left_x -60.0
@@ -572,11 +666,11 @@ set array_x0 [expr {ceil($resistor_right + 6.0)}]
 set array_x1 [expr {$array_x0 + 2 * $stages * $column_width}]
 
 # ---- interleaved slices --------------------------------------------------
-# Columns run A0 B0 A1 B1 ..., and ring B's slices are flipped so that
+# Columns run A0 B0 A14 B14 A1 B1 ..., and ring B's slices are flipped so that
 # their wiring leaves the array on the opposite side from ring A's.
 proc column_x {ring stage} {
     global array_x0 column_width
-    set index [expr {2 * $stage + ($ring eq "b" ? 1 : 0)}]
+    set index [expr {2 * [lsearch -exact $::stage_order $stage] + ($ring eq "b" ? 1 : 0)}]
     return [expr {$array_x0 + $index * $column_width}]
 }
 for {set k 0} {$k < $stages} {incr k} {
@@ -591,12 +685,12 @@ for {set k 0} {$k < $stages} {incr k} {
 
 # ---- channels ------------------------------------------------------------
 foreach ring {a b} {
-    foreach net [lrange $channel_nets 0 3] {
+    foreach net {vss vs vdd aenb} {
         wire m4 0.4 $left_x [channel_y $ring $net] $array_x1 [channel_y $ring $net]
     }
 }
 
-# Slice tracks into their own channel
+# Slice tracks into their own channel, and vdd and aenb into the other
 foreach ring {a b} {
     set edge [expr {$ring eq "a" ? $slice_height : 0.0}]
     set far  [expr {$ring eq "a" ? $channel_top : $channel_bottom}]
@@ -614,6 +708,13 @@ foreach ring {a b} {
             } else {
                 via3_at $x [channel_y $ring $net]
             }
+        }
+        set other [expr {$ring eq "a" ? "b" : "a"}]
+        set far_edge [expr {$ring eq "a" ? 0.0 : $slice_height}]
+        foreach net $column_far {
+            set x [expr {$x0 + [track_x $column_tracks $net]}]
+            wire m3 0.42 $x $far_edge $x [channel_y $other $net]
+            via3_at $x [channel_y $other $net]
         }
     }
 }
