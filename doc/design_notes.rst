@@ -399,12 +399,36 @@ generators in Magic. Failures met on the way:
   38 fF, and 64 to 67 fF on the three nodes routed across the array
   (capacitance-only extraction through signoff).
 
-Even so the drawn pair runs at 2.33 MHz at tt against the schematic's
-4.01 MHz, because the schematic estimated 2 fF on a ring node and 30 fF on
-a steering node where the layout has about 40 fF and 600 fF (section 2.6).
-The models configuration therefore still simulates the schematic, and the
-ring pair's next design must take the drawn loads in before its layout
-key is set.
+* The three wrap-around ring nodes crossed the whole array at 64 to
+  67 fF. The stages are now placed in folded order (0, 14, 1, 13, ...), so
+  no ring node crosses the array. A search over placement orders found no
+  order with a shorter total span, so the mean ring-node load hardly
+  changed (42.3 to 33.7 fF with the changes below).
+* A single well under the steering-node pfets put every track above it
+  on vs (595 fF on vsa). Each pfet keeps the generator's own well.
+* Filling the empty track slots beside the ring tracks, with supplies or
+  other nets, raised the ring nodes from 39.7 to 49.2 fF through coupling
+  across the narrow metal3 gaps. Those slots stay empty, and the ring
+  tracks share slots with the buffer's nets lower in the slice.
+* vdd and aenb running through the ring-node region held the columns at
+  12.4 um. They now leave each slice at its far end into the other ring's
+  channel, and the columns are 8.6 um wide.
+* Magic refused a second generator cell placed on top of an identical
+  one. The second device of a pair is placed at its final position
+  directly.
+* Gate contacts along the whole 4 um gates added 0.2 fF to each ring
+  node. They are cut to 1 um.
+
+The compact drawing still runs at 2.52 MHz at tt against the schematic's
+4.01 MHz (section 2.6). A ring node carries 28 to 39 fF of drawn load
+against the schematic's 2 fF estimate: about 8 fF of channel run, 10 fF
+inside its own slice, 5 fF of the 4 um gates' poly heads and about 10 fF
+of coupling to neighbouring columns and ring nodes. With rings A and B
+interleaved, a tap three stages away spans at least six columns, so this
+style of drawing cannot bring a ring node under about 25 fF. The models
+configuration therefore still simulates the schematic, and the ring
+pair's next design must take the drawn loads in before its layout key is
+set.
 
 1.14 Run time of the sign-off run
 ---------------------------------
@@ -636,6 +660,74 @@ now in the other direction, and its cause is not yet found; the rows stay
 in ``signoff/pending``. A single conversion's DCO quantization enters the
 code at c times its second difference over the window, about 0.7 LSB rms
 at tt, which does not account for it.
+
+1.18 Counts lost to the time step
+---------------------------------
+
+A 3.3 us deck of the conversion at tt with the nodes of two DCO counters
+saved (converter bench cut at 3.3 us, schematic, 2026-12-21) showed how a
+count is lost. In one time step of 1 ns, while the clock was low and the
+phase had risen only to 0.7 V, FF1's closed slave latch flipped: q1b fell
+from 1.80 to 0.09 V although the master's output had not moved. The count
+of the previous cycle then vanished from y and the new toggle was never
+seen. The same phases and clock replayed as sources into fifteen error
+counters, whose breakpoints force fine steps, counted every toggle. The
+flip is taken to be the trapezoidal rule's: a step of 1 ns is many times
+the latch's own time constant (about 60 ps, estimated from its node
+capacitance and keeper gm), where the rule no longer damps a disturbance
+of the latch, and an edge of 0.2 ns taken in one step can let Newton
+settle in the latch's other state. The table below supports this.
+
+A short deck reproduces it: the DCO idling at tt with its fifteen error
+counters, clkgen and the bench's clock (schematic, 2 us, ngspice on one
+thread, counts compared with the phase levels at the clock edges over
+50 cycles and 374 toggles). A count made up one cycle later, for an edge
+within 0.4 ns of the clock, is not a loss.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Counts lost
+     - Time points
+     - Iterations
+   * - converter's settings (largest step 1 ns, trtol 7)
+     - 6 (11 in 82 cycles of a 3 us run)
+     - 6847
+     - 36548
+   * - largest step 0.5 ns
+     - 1
+     - 8240
+     - 40038
+   * - largest step 0.25 ns
+     - 0
+     - 11180
+     - 49045
+   * - trtol 1
+     - 0 (one count a cycle early)
+     - 19359
+     - 85874
+   * - Gear integration
+     - 2
+     - 11165
+     - 57691
+   * - error counter with q1 buffered for both XNORs
+     - 3
+     - 6798
+     - 35893
+   * - trapezoidal rule damped, xmu 0.4
+     - 0
+     - 7115
+     - 37656
+
+The counters count every toggle once the edges are resolved (0.25 ns) or
+the trapezoidal rule is damped (``xmu=0.4``, which mixes in backward
+Euler), and the latter costs 3 % more iterations. Damping slows a ring
+oscillator slightly: the DCO ran at 8.021 MHz against 8.036 MHz with the
+0.25 ns step. Both rings and the ideal code come from the same run, so
+this shift is common to the code and its reference. A buffer between the
+latch and the XNORs took away only part of the losses, and the counter is
+unchanged.
 
 2. Characterisation records
 ===========================
@@ -886,10 +978,10 @@ circuit of attempt 2, is the best figure (section 1.10).
 
 ``make char-dco`` drives the DCO's error bits through kit-device drivers,
 loads its phases with the counters' input gates and times it on its ring
-node n0. Gains are in counts a unit and cycle; the pulsed gains come from
-seeded pulses of random width that end on the clock edge (``signoff sim
-signoff/piatem.toml dcogain --corner C``, schematic, with six cal units;
-the cal gain is per unit).
+node n0. Gains are in counts a unit and cycle. The pulsed gains come from
+seeded pulses of random width that end on the clock edge, over windows of
+100 cycles, and the cal gain is per unit of the nine (``signoff sim
+signoff/piatem.toml dcogain --corner C``, schematic, 2026-12-21).
 
 .. list-table::
    :header-rows: 1
@@ -899,36 +991,48 @@ the cal gain is per unit).
      - ea / eb static
      - ea / eb pulsed
      - Cal, per unit
+     - Cal difference over 20 cycles
      - Start after aen (us)
      - Power (uW)
    * - tt
-     - 8.048
-     - 0.4494 / 0.4534
-     - 0.4502 / 0.4582
-     - 0.4428
-     - 0.506
-     - 37.6
+     - 8.049
+     - 0.4497 / 0.4537
+     - 0.4505 / 0.4558
+     - 0.4376
+     - 78.8
+     - 0.530
+     - 38.5
    * - ss_cold
-     - 4.889
-     - 0.2780 / 0.2795
-     - 0.2805 / 0.2876
-     - 0.2749
-     - 0.551
-     - 17.8
+     - 4.883
+     - 0.2827 / 0.2763
+     - 0.2782 / 0.2840
+     - 0.2727
+     - 49.1
+     - 0.581
+     - 18.3
    * - ff_hot
      - 7.087
-     - 0.6092 / 0.6146
-     - 0.6182 / 0.6198
-     - 0.5950
-     - 0.337
-     - 72.4
+     - 0.6093 / 0.6146
+     - 0.6197 / 0.6085
+     - 0.5872
+     - 105.7
+     - 0.357
+     - 73.6
 
-The ea and eb gains agree within 1 % static and 2.4 % pulsed. With 23 units
-on (15 and eight cal units) the DCO runs at 11.80, 7.22 and 12.12 MHz
-(11.1, 6.8 and 11.4 counts a cycle), and with seven at 4.07, 2.44 and
-1.74 MHz, inside 1 to 12 counts a cycle. Its sources keep 1.04, 0.69 and
-1.38 V of headroom at 23 units. A DCO alone in power-down at ff, 1.98 V and
-125 C drew 0.47 nA (a block deck that is not kept).
+The ea and eb gains agree within 2.3 % static and 2.1 % pulsed. The
+calibration's difference in the converter is smaller than in this bench,
+because the core's counters load the DCO and its supply more: the
+converter measured 0.245 count a unit and cycle at ss_cold, which gave
+39.2 counts with eight cal units against the 40 that the datapath needs.
+The DCO now has nine, for about 44 counts there. The earlier runs of this
+bench, with eight cal units and pulsed windows of 32 cycles, gave 0.4502 /
+0.4582 pulsed at tt and 0.2805 / 0.2876 at ss_cold. With 23 units on (15
+and eight error units) the DCO runs at 11.80, 7.22 and 12.12 MHz (11.1, 6.8
+and 11.4 counts a cycle), and with seven at 4.07, 2.44 and 1.74 MHz,
+inside 1 to 12 counts a cycle. Its sources keep 1.04, 0.69 and 1.38 V of
+headroom at 23 units. A DCO
+alone in power-down at ff, 1.98 V and 125 C drew 0.47 nA (a block deck
+that is not kept).
 
 2.5 Mismatch at typical
 -----------------------
@@ -975,10 +1079,35 @@ signoff/piatem.toml dcogain --corner tt --samples 5``, schematic, fixed
 One ea unit against one eb unit scatters by 5.3 % (sigma of the static
 ratio), which over fifteen units a ring should average to about 1.4 %; the
 sum of fifteen units was not simulated. The sensor bench's mismatch run
-(``make mismatch-sensor``) finished three of its five samples: error after
-trim 2.62, 3.06 and 2.91 C against 2.93 C nominal, supply shift 0.077,
-0.058 and 0.032 C, each sample trimmed on its own 27 and 85 C readings. The
-last two samples were not run.
+(``make mismatch-sensor``, ``signoff sim signoff/piatem.toml sensor
+--corner tt --samples 5``, schematic, 2026-12-21, all five samples) gave
+the following, each sample trimmed on its own 27 and 85 C readings,
+against 2.93 C and 0.081 C without mismatch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - Error after trim (C)
+     - Supply shift (C)
+   * - 1
+     - 2.617
+     - 0.077
+   * - 2
+     - 3.059
+     - 0.058
+   * - 3
+     - 2.908
+     - 0.032
+   * - 4
+     - 2.957
+     - 0.013
+   * - 5
+     - 2.733
+     - 0.074
+
+The error after trim scatters by 0.18 C (sigma) and stays within the
+4.0 C limit in every sample; the supply shift scatters by 0.027 C.
 
 2.6 Extracted ring pair
 -----------------------
@@ -987,39 +1116,45 @@ last two samples were not run.
 the schematic without its wire estimates, extraction of capacitance, and
 ring B's f0 at VDIV on its own node against 1 to 12 counts a cycle. Its rail
 is vrail's Thevenin equivalent at the pair's load at each corner (1.3066 V
-and 9.48 kohm at tt), because vrail is not drawn. Ring B's f0 and K/f over
-50 mV at VDIV:
+and 9.48 kohm at tt), because vrail is not drawn. Ring B's f0 and K/f over 50 mV at VDIV
+are listed below for the schematic, the compact drawing (extracted, commit
+1e87148, ``signoff run signoff/vcro_pair.toml``, SIGNOFF PASS in 7.8
+minutes) and the schematic with its wire estimates set to the drawn loads
+(``signoff sim signoff/vcro_pair.toml ring --schematic`` on a copy of the
+cells with 38 fF on each ring node, 370 fF on each steering node and the
+drawn buffer loads). The first drawing gave 2.334 MHz and 0.453 per volt
+at tt.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Schematic f0 (MHz)
-     - Schematic K/f (1/V)
-     - Extracted f0 (MHz)
-     - Extracted K/f (1/V)
+     - Schematic f0 (MHz) / K/f (1/V)
+     - Extracted f0 / K/f
+     - Schematic with drawn loads f0 / K/f
    * - tt
-     - 4.009
-     - 0.401
-     - 2.334
-     - 0.453
+     - 4.009 / 0.401
+     - 2.524 / 0.456
+     - 2.516 / 0.443
    * - ss_cold
-     - 4.402
-     - 0.491
-     - 2.391
-     - 0.567
+     - 4.402 / 0.491
+     - 2.610 / 0.534
+     - 2.589 / 0.551
    * - ff_hot
-     - 3.304
-     - 0.387
-     - 2.066
-     - 0.419
+     - 3.304 / 0.387
+     - 2.212 / 0.421
+     - 2.223 / 0.411
 
-The drawn pair is 472 by 141.5 um. Its ring nodes carry 35 to 38 fF of
-wiring (64 to 67 fF on the three routed across the array), each cell's
-internal nodes 6 to 10 fF, the phases 19 fF and each steering node about
-600 fF. The schematic with those loads gives 2.418 MHz and 0.445 per volt
-at tt, within 3.6 % of the extracted pair. ``make crossover`` has not been
-run.
+The compact pair is 321 by 104 um. Its extracted loads (``signoff extract
+signoff/vcro_pair.toml vcro_pair``, capacitance only) are 27.9 to 39.0 fF
+on the ring nodes (mean 33.7 fF), 16.5 to 17.2 fF on the phases, 366 and
+370 fF on the steering nodes, and 4 to 11 fF on each cell's inner nodes.
+The schematic with those loads follows the extracted f0 within 0.8 % and
+K/f within 3.2 % at the three corners. A 370 fF steering node against the
+30 fF estimate moves neither f0 nor K/f at tt. The pair loads the rail
+with 14.4 uA at tt, as the first drawing did, so the configuration's
+Thevenin rail still holds there. ``make crossover`` has not been run on
+the extracted pair.
 
 2.7 Crossed corners
 -------------------
@@ -1064,11 +1199,16 @@ passives.
      - 6.66
      - 6.11
      - 4.75
-   * - DCO ea/eb ratio, static / pulsed (3 %)
+   * - DCO ea/eb ratio, static / pulsed (3 %), 32-cycle pulsed windows
      - 0.995 / 0.970
      - 0.983 / 1.014
      - 1.023 / 0.957
      - 0.995 / 1.033
+   * - The same, 100-cycle pulsed windows, nine cal units
+     - 1.005 / 0.994
+     - 0.985 / 1.029
+     - 1.006 / 0.964
+     - 0.995 / 1.031
    * - DCO start after aen
      - 0.50 us
      - 0.52 us
@@ -1083,13 +1223,19 @@ passives.
 Every block works at every crossing. The error after trim fails at both
 slow crossings for the cause of section 1.10, and low passives make it
 worse; it is listed in ``signoff/pending`` with the ring pair. The static
-ea/eb ratio is within 2.3 % everywhere, but the pulsed ratio misses 3 % at
-three crossings. Each pulsed window of the dcogain bench holds only three
-to six ring periods, whose lengths scatter by 1 to 1.5 % against a shift of
-3 to 5 %, so the bench's resolution is the likely cause; longer pulsed
-windows must settle it, and it is listed too. At ff, 1.98 V and 125 C
-with high passives the DCO runs at 0.88 MHz on seven units, about two
-periods in that window.
+ea/eb ratio is within 2.3 % everywhere, but the pulsed ratio missed 3 % at
+three crossings. Each pulsed window of the dcogain bench then held only
+three to six ring periods, whose lengths scatter by 1 to 1.5 % against a
+shift of 3 to 5 %. With pulsed windows of 100 cycles (``signoff sim
+build/crossed.toml dcogain --corner C``, schematic, 2026-12-21) the ratio
+is 0.994 at ss, 1.98 V and -40 C, but still 0.964 at ss, 1.62 V, -40 C with
+low passives and 1.031 at ff, 1.98 V and 125 C with high passives, so the
+window was not the whole cause. There an ea pulse gives 3.6 % less and
+3.1 % more than an eb pulse of the same width, while the static gains
+agree within 1.5 %, so the difference comes from the units' switching.
+Its cause was not traced, and the miss is listed in ``signoff/pending``. At ff, 1.98 V and 125 C with high
+passives the DCO runs at 0.88 MHz on seven units, so that window is now
+112 cycles long.
 
 2.8 Counter function
 --------------------
