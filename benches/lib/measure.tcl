@@ -500,3 +500,291 @@ proc measure::pulsed_gain {from to duty {period 31.25e-9}} {
     }
     return [unit_gain $from $to $duty $period]
 }
+
+# ------------------------------------------------------------------
+# Crossover
+# ------------------------------------------------------------------
+
+# Mean frequency of a ring over [start, stop] from sets of crossings of
+# its nodes, each set fitted by least squares as crossing count against
+# time. A fit uses every edge inside the window, so the counters' kickback
+# averages out rather than sitting at the window's two ends.
+proc measure::fitted_frequency {crossing_sets start stop} {
+    if {$stop <= $start} {
+        error "window must end after it starts: $start to $stop"
+    }
+    if {[llength $crossing_sets] == 0} {
+        error "no crossing sets"
+    }
+    set sum 0.0
+    foreach crossings $crossing_sets {
+        set inside {}
+        foreach time $crossings {
+            if {![string is double -strict $time]} {
+                error "crossing is not a number: $time"
+            }
+            if {$time >= $start && $time <= $stop} {
+                if {[llength $inside] > 0 && $time <= [lindex $inside end]} {
+                    error "crossings are not in time order at $time"
+                }
+                lappend inside $time
+            }
+        }
+        set count [llength $inside]
+        if {$count < 3} {
+            error "fewer than three crossings between $start and $stop"
+        }
+        set mean_time 0.0
+        foreach time $inside {
+            set mean_time [expr {$mean_time + double($time) / $count}]
+        }
+        set mean_index [expr {($count - 1) / 2.0}]
+        set numerator 0.0
+        set denominator 0.0
+        set index 0
+        foreach time $inside {
+            set dt [expr {$time - $mean_time}]
+            set numerator [expr {$numerator + $dt * ($index - $mean_index)}]
+            set denominator [expr {$denominator + $dt * $dt}]
+            incr index
+        }
+        set sum [expr {$sum + $numerator / $denominator}]
+    }
+    return [expr {$sum / [llength $crossing_sets]}]
+}
+
+# Phase difference of ring A less ring B in periods, sampled at points
+# equally spaced over the part of [start, stop] that every set covers.
+# Returns {drift spread}: the change from the first sample to the last,
+# and the range (max - min) of all samples.
+proc measure::phase_difference_drift {sets_a sets_b start stop points} {
+    if {$points < 2} {
+        error "need at least two sample points"
+    }
+    if {[llength $sets_a] == 0 || [llength $sets_b] == 0} {
+        error "no crossing sets"
+    }
+    set from $start
+    set to $stop
+    foreach crossings [concat $sets_a $sets_b] {
+        if {[llength $crossings] < 2} {
+            error "fewer than two crossings in a set"
+        }
+        set from [expr {max($from, [lindex $crossings 0])}]
+        set to [expr {min($to, [lindex $crossings end])}]
+    }
+    if {$to - $from < 0.5 * ($stop - $start)} {
+        error "crossings cover less than half of $start to $stop"
+    }
+    set samples {}
+    for {set k 0} {$k < $points} {incr k} {
+        set time [expr {$from + ($to - $from) * $k / ($points - 1.0)}]
+        lappend samples [expr {[phase_advance $sets_a $from $time] - [phase_advance $sets_b $from $time]}]
+    }
+    set sorted [lsort -real $samples]
+    return [list [expr {[lindex $samples end] - [lindex $samples 0]}] \
+        [expr {[lindex $sorted end] - [lindex $sorted 0]}]]
+}
+
+# Least-squares straight line through points, as {intercept slope}.
+proc measure::line_fit {xs ys} {
+    if {[llength $xs] != [llength $ys]} {
+        error "x and y lists differ in length"
+    }
+    if {[llength $xs] < 3} {
+        error "a line fit needs at least three points"
+    }
+    set count [llength $xs]
+    set mean_x 0.0
+    set mean_y 0.0
+    foreach x $xs y $ys {
+        foreach value [list $x $y] {
+            if {![string is double -strict $value]} {
+                error "not a number: $value"
+            }
+        }
+        set mean_x [expr {$mean_x + double($x) / $count}]
+        set mean_y [expr {$mean_y + double($y) / $count}]
+    }
+    set numerator 0.0
+    set denominator 0.0
+    foreach x $xs y $ys {
+        set numerator [expr {$numerator + ($x - $mean_x) * ($y - $mean_y)}]
+        set denominator [expr {$denominator + ($x - $mean_x) ** 2}]
+    }
+    if {$denominator == 0} {
+        error "all x values are equal"
+    }
+    set slope [expr {$numerator / $denominator}]
+    return [list [expr {$mean_y - $slope * $mean_x}] $slope]
+}
+
+proc measure::median {values} {
+    if {[llength $values] == 0} {
+        error "no values for a median"
+    }
+    set sorted [lsort -real $values]
+    set count [llength $sorted]
+    set middle [expr {$count / 2}]
+    if {$count % 2} {
+        return [lindex $sorted $middle]
+    }
+    return [expr {0.5 * ([lindex $sorted $middle] + [lindex $sorted $middle-1])}]
+}
+
+# Random scatter of a smooth sequence of equally spaced values, as a
+# standard deviation. Second differences remove the line and leave a
+# constant from any curvature; the median absolute deviation of them
+# ignores the few steps that a lock bends.
+proc measure::sequence_scatter {values} {
+    if {[llength $values] < 5} {
+        error "a scatter needs at least five values"
+    }
+    set second {}
+    foreach a [lrange $values 0 end-2] b [lrange $values 1 end-1] c [lrange $values 2 end] {
+        lappend second [expr {$a - 2.0 * $b + $c}]
+    }
+    set centre [median $second]
+    set deviations [lmap value $second {expr {abs($value - $centre)}}]
+    return [expr {1.4826 * [median $deviations] / sqrt(6.0)}]
+}
+
+# Lock search over a sweep of ring A's input. inputs are the offsets
+# (mV) and ratios fA/fB - 1 at each, drifts the {drift spread} of the
+# rings' phase difference over each window (periods), cycles ring B's
+# periods in a window. A step is locked (L) where its ratio departs
+# from the straight line through the steps by more than the threshold
+# toward zero, or where the phase difference stays within the phase
+# tolerance while the line predicts more than twice that drift. A step
+# whose line value lies within twice the threshold of zero cannot show a
+# lock (I), and any other is free (F). The lock width is the longest
+# run of L and I steps that holds an L, times the step.
+#
+# The threshold is five times the sweep's own scatter plus the largest
+# departure from the line that the sweep's curvature alone leaves, so a
+# smooth bend of f(vin) is not taken for a lock.
+proc measure::lock_search {inputs ratios drifts cycles} {
+    set count [llength $inputs]
+    if {$count < 5} {
+        error "a lock search needs at least five steps"
+    }
+    if {[llength $ratios] != $count || [llength $drifts] != $count} {
+        error "inputs, ratios and drifts differ in length"
+    }
+    if {![string is double -strict $cycles] || $cycles <= 0} {
+        error "cycles must be a positive number, got '$cycles'"
+    }
+    foreach value [concat $inputs $ratios] {
+        if {![string is double -strict $value]} {
+            error "not a number: $value"
+        }
+    }
+    foreach drift $drifts {
+        if {[llength $drift] != 2} {
+            error "drift must be a pair {drift spread}, got '$drift'"
+        }
+        foreach value $drift {
+            if {![string is double -strict $value]} {
+                error "drift is not a number: $value"
+            }
+        }
+    }
+
+    # Steps in input order
+    set order [lsort -real -indices $inputs]
+    set xs [lmap k $order {lindex $inputs $k}]
+    set ys [lmap k $order {lindex $ratios $k}]
+    set spacing [expr {[lindex $xs 1] - [lindex $xs 0]}]
+    if {$spacing <= 0} {
+        error "inputs must differ"
+    }
+    foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
+        if {abs(($b - $a) - $spacing) > 0.01 * $spacing} {
+            error "inputs are not equally spaced"
+        }
+    }
+
+    # Line through the steps that follow it. The step furthest from the
+    # line is dropped and the line refitted until every remaining step
+    # lies within the threshold, so that a lock or a lone wild step does
+    # not tilt the line that the other steps are judged against.
+    set scatter [sequence_scatter $ys]
+    set kept_xs $xs
+    set kept_ys $ys
+    for {set pass 0} {$pass < $count} {incr pass} {
+        if {[llength $kept_xs] < 5} {
+            error "fewer than five steps follow a straight line"
+        }
+        lassign [line_fit $kept_xs $kept_ys] intercept slope
+        lassign [quadratic_fit $kept_xs $kept_ys] c0 c1 c2
+        set mean_square 0.0
+        foreach x $kept_xs {
+            set mean_square [expr {$mean_square + double($x) * $x / [llength $kept_xs]}]
+        }
+        set bow 0.0
+        foreach x $kept_xs {
+            set bow [expr {max($bow, abs($c2 * ($x * $x - $mean_square)))}]
+        }
+        set threshold [expr {5.0 * $scatter + $bow}]
+        set worst -1
+        set largest $threshold
+        for {set k 0} {$k < [llength $kept_xs]} {incr k} {
+            set departure [expr {abs([lindex $kept_ys $k] - $intercept - $slope * [lindex $kept_xs $k])}]
+            if {$departure > $largest} {
+                set largest $departure
+                set worst $k
+            }
+        }
+        if {$worst < 0} break
+        set kept_xs [lreplace $kept_xs $worst $worst]
+        set kept_ys [lreplace $kept_ys $worst $worst]
+    }
+    set tolerance [expr {$threshold * $cycles}]
+
+    # Each step's state, in the caller's order
+    set residuals {}
+    set states {}
+    set largest 0.0
+    foreach ratio $ratios drift $drifts {
+        set x [lindex $inputs [llength $residuals]]
+        set line [expr {$intercept + $slope * $x}]
+        set residual [expr {$ratio - $line}]
+        set largest [expr {max($largest, abs($residual))}]
+        set spread [lindex $drift 1]
+        if {abs($residual) > $threshold && $residual * $line < 0} {
+            set state L
+        } elseif {$spread < $tolerance && abs($line) * $cycles > 2.0 * $tolerance} {
+            set state L
+        } elseif {abs($line) <= 2.0 * $threshold} {
+            set state I
+        } else {
+            set state F
+        }
+        lappend residuals $residual
+        lappend states $state
+    }
+
+    # Longest run of L and I holding an L, in input order
+    set width 0
+    set run 0
+    set locked 0
+    foreach k $order {
+        set state [lindex $states $k]
+        if {$state eq "F"} {
+            set run 0
+            set locked 0
+            continue
+        }
+        incr run
+        if {$state eq "L"} {
+            set locked 1
+        }
+        if {$locked} {
+            set width [expr {max($width, $run)}]
+        }
+    }
+
+    return [dict create slope $slope intercept $intercept residuals $residuals \
+        states $states residual_max $largest threshold $threshold scatter $scatter \
+        bow $bow width [expr {$width * $spacing}]]
+}
