@@ -10,7 +10,7 @@ VVP      := $(BUILD)/logic/piatem_logic.vvp
 CORNERS  := tt ss_cold ff_hot
 APT      := tcl tcllib make git gnuplot-nox
 
-.PHONY: all setup netlists logic lint test convert sensor powerdown char-vcro char-dco char-counter mismatch mismatch-sensor mismatch-dco plots layout layout-check layout-plot signoff pending clean
+.PHONY: all setup netlists logic lint test convert sensor powerdown char-vcro char-dco char-counter crossover mismatch mismatch-sensor mismatch-dco plots layout layout-check layout-plot signoff pending clean
 
 all: logic lint
 
@@ -59,6 +59,10 @@ sensor powerdown:
 
 char-vcro:
 	@for corner in $(CORNERS); do signoff sim $(CONFIG) charvcro --corner $$corner --out $(BUILD)/charvcro-$$corner || exit 1; done
+
+# Ring pair lock search around VDIV, counters clocked, one corner
+crossover:
+	signoff sim $(CONFIG) crossover --corner $(or $(CORNER),tt) --out $(BUILD)/crossover-$(or $(CORNER),tt)
 
 # Sensor bench and DCO unit gains at tt with five fixed mismatch seeds,
 # one sample at a time because the sensor bench runs three conditions at
