@@ -100,6 +100,15 @@ check phase_drift_of_locked_rings_is_zero {
     near $spread 0.0 1e-9
 }
 
+check phase_drift_window_ends_on_last_crossing {
+    # the window ends on a set's last crossing, where rounding of the
+    # last sample time must not step past it
+    set sets_a [list [ring_crossings 3.997e6 1.15e-6 0.13]]
+    set sets_b [list [ring_crossings 3.9994e6 1.15e-6 0.71]]
+    lassign [measure::phase_difference_drift $sets_a $sets_b 0.35e-6 1.15e-6 33] drift spread
+    near $spread [expr {abs($drift)}] 1e-9
+}
+
 check phase_drift_bad_inputs_fail {
     set ring [list [ring_crossings 4e6 3.5e-6]]
     fails {measure::phase_difference_drift $ring {} 1e-6 3e-6 17} *sets*

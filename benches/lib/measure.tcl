@@ -578,7 +578,7 @@ proc measure::phase_difference_drift {sets_a sets_b start stop points} {
     }
     set samples {}
     for {set k 0} {$k < $points} {incr k} {
-        set time [expr {$from + ($to - $from) * $k / ($points - 1.0)}]
+        set time [expr {min($to, $from + ($to - $from) * $k / ($points - 1.0))}]
         lappend samples [expr {[phase_advance $sets_a $from $time] - [phase_advance $sets_b $from $time]}]
     }
     set sorted [lsort -real $samples]
