@@ -207,6 +207,16 @@ check wide_flat_interval_width {
     near [dict get $result residual_max] [expr {[dict get $result slope] * 2.5 - [dict get $result intercept]}] 1e-5
 }
 
+check bent_sweep_keeps_half_the_steps {
+    # a sweep that bends hard everywhere still gives a line and a result
+    lassign [sweep 5e-4] inputs ratios
+    set ratios [lmap x $inputs ratio $ratios {expr {$ratio + 2e-5 * $x * $x * $x}}]
+    set result [measure::lock_search $inputs $ratios [free_drifts $ratios] 8.0]
+    if {[dict get $result slope] <= 0} {
+        error "slope [dict get $result slope] lost its sign"
+    }
+}
+
 check lock_both_orders {
     lassign [sweep 5e-4] inputs ratios
     set ratios [lmap x $inputs ratio $ratios {expr {abs($x) <= 1.0 ? 0.0 : $ratio}}]

@@ -707,14 +707,14 @@ proc measure::lock_search {inputs ratios drifts cycles} {
     # Line through the steps that follow it. The step furthest from the
     # line is dropped and the line refitted until every remaining step
     # lies within the threshold, so that a lock or a lone wild step does
-    # not tilt the line that the other steps are judged against.
+    # not tilt the line that the other steps are judged against. At least
+    # half the steps stay in the fit, because a lock over more than half
+    # the sweep cannot be told from a change of slope.
     set scatter [sequence_scatter $ys]
+    set least [expr {max(5, ($count + 1) / 2)}]
     set kept_xs $xs
     set kept_ys $ys
     for {set pass 0} {$pass < $count} {incr pass} {
-        if {[llength $kept_xs] < 5} {
-            error "fewer than five steps follow a straight line"
-        }
         lassign [line_fit $kept_xs $kept_ys] intercept slope
         lassign [quadratic_fit $kept_xs $kept_ys] c0 c1 c2
         set mean_square 0.0
@@ -735,7 +735,7 @@ proc measure::lock_search {inputs ratios drifts cycles} {
                 set worst $k
             }
         }
-        if {$worst < 0} break
+        if {$worst < 0 || [llength $kept_xs] <= $least} break
         set kept_xs [lreplace $kept_xs $worst $worst]
         set kept_ys [lreplace $kept_ys $worst $worst]
     }
