@@ -69,7 +69,7 @@ proc write_deck {path vin} {
     lappend lines \
         "vdd     vdd    0 {vdd}" \
         "vchip   vchip  0 {vdd}" \
-        "vrefsrc vrefs  0 1.2" \
+        "vrefsrc vrefs  0 {vref}" \
         "rvref   vrefs  vref 500" \
         "vclk    clks   0 pulse(0 {vdd} 0 0.2n 0.2n $high $period)" \
         "rclk    clks   clk_pin 50" \
