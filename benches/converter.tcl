@@ -161,13 +161,9 @@ set code [measure::code_from_bits $bits $supply]
 # periods from the first to the last edge inside it can leave out up to
 # a ring period at each end.
 set window_start [expr {$release + 2 * $period}]
+# rising and falling crossings of three nodes a third of each ring
+# apart; the first set, node 0 rising, also gives the ideal
 set edges [dict create]
-foreach name {ring_a ring_b dco} {
-    lassign [measure::read_wrdata [file join $folder $name.txt]] times values
-    set level [measure::mid_level $times $values $window_start $aen_off]
-    dict set edges $name [measure::crossings $times $values $level rise]
-}
-# rising and falling crossings of three nodes a third of each ring apart
 set sets [dict create]
 foreach ring {ring_a ring_b} {
     dict set sets $ring {}
@@ -178,7 +174,11 @@ foreach ring {ring_a ring_b} {
             dict lappend sets $ring [measure::crossings $times $values $level $direction]
         }
     }
+    dict set edges $ring [lindex [dict get $sets $ring] 0]
 }
+lassign [measure::read_wrdata [file join $folder dco.txt]] times values
+set level [measure::mid_level $times $values $window_start $aen_off]
+dict set edges dco [measure::crossings $times $values $level rise]
 
 set fa [measure::window_frequency [dict get $edges ring_a] $window_start $aen_off]
 set fb [measure::window_frequency [dict get $edges ring_b] $window_start $aen_off]

@@ -73,7 +73,7 @@ The IP has the following pins.
 A rising EN opens the clock gate and, two cycles later, asserts aen, which
 powers the analog core through its hvt headers. The ring counters are held
 while the front end, the rings and the DCO start. From cycle 20 after aen
-the DCO is counted for 20 cycles idle, then for 20 cycles with eight
+the DCO is counted for 20 cycles idle, then for 20 cycles with nine
 calibration units on after one settling cycle, and the datapath divides
 the two counts into c in Q8. The ring counters are released at cycle 61,
 when the calibration units turn off. Four intervals are discarded, so that
@@ -159,8 +159,9 @@ nodes (schematic, 2026-12-20).
 .. image:: plots/ring_pair_tt.png
    :alt: ring frequencies at VDIV and K/f against temperature at tt
 
-The drawn ring pair is shown below (``make layout-plot``). Its extracted
-netlist runs at 2.33 MHz at tt against the schematic's 4.01 MHz.
+The drawn ring pair is shown below (``make layout-plot``), 321 by 104 um.
+Its extracted netlist runs at 2.52 MHz at tt against the schematic's
+4.01 MHz (``signoff run signoff/vcro_pair.toml``, extracted).
 
 .. image:: plots/vcro_pair_layout.png
    :alt: layout of the interleaved ring pair with its common-centroid steering resistors

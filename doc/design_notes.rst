@@ -637,7 +637,8 @@ Two causes were found.
   low (four times in 30 cycles), so FF2 took the new level before the
   clock edge and the count never appeared. The same deck without device
   bypass showed no such event. How the simulator's bypass produced it was
-  not traced; with bypass the counters' floating stack nodes and FF2's
+  not traced (the same flip was later found without bypass, less often,
+  and traced to the time step, section 1.18); with bypass the counters' floating stack nodes and FF2's
   dynamic node also rose up to 1 V above the rail (2.82 V against 1.22 V
   without). The ring counters' counts agreed with their phases to within
   one count on that run. The converter now runs without bypass (section
@@ -1284,3 +1285,60 @@ as long as y and e agree on it. The results are listed below.
 At ss_cold FF1 needs about 0.25 ns of setup. A phase edge 0.23 ns before
 the clock edge is counted one cycle late there, and its error pulse runs
 to that later edge, so the count and the error stay consistent.
+
+2.9 Crossover of the ring pair
+------------------------------
+
+``make crossover`` steps ring A's input from VDIV - 5 mV to VDIV + 5 mV in
+0.5 mV steps with ring B at VDIV and the thirty ring counters clocked at
+32 MHz through clkgen. Each ring starts from one edge with aen high, and
+each frequency is a least-squares fit to the rising and falling crossings
+of five ring nodes over 0.35 to 1.15 us. A step counts as locked when its
+ratio departs from the fitted line toward zero by more than five times
+the sweep's own scatter plus the departure that its curvature leaves, or
+when the phase difference between the rings stays put while the line
+predicts drift.
+
+At tt (``signoff sim signoff/piatem.toml crossover --corner tt``,
+schematic, 2026-12-21, 42.8 minutes) no step was locked. The reading
+followed a line of 0.409 per volt to within 4.6e-5, at VDIV, against a
+threshold of 8.0e-5 from a scatter of 1.3e-5. The ratio ran from -2.630e-3
+at -5 mV to +1.476e-3 at +5 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - crossover_lock_mv
+     - 0.00 mV
+   * - crossover_residual_max
+     - 4.64e-5
+   * - crossover_slope
+     - 0.409 per volt
+
+Ring B rose by 12 % of ring A's change with its own input fixed (3.998358
+to 4.000492 MHz), probably through the shared rail, so the reading's gain
+against ring A's input alone is below the K/f measured with both inputs
+moved. Ring A passes the counters' fs/8 at about +1.5 mV, where the
+residuals swing by 3e-5 to 4.6e-5 (about 0.1 mV of input), below the
+threshold. The window is short against the pull-in time of a weak lock
+(about 20 us for a lock range of 0.2 %), so a weak lock would show as
+pulling that depends on the start, not as a settled constant phase. The
+ring's frequency did depend on the start by up to 8e-5 in trial runs at
++1 mV. The extracted pair was not run, because the models configuration
+still simulates the schematic, and the DCO's fifteen counters are absent
+from this bench, so clkgen's edges are faster than in the core.
+
+Failures met while building it:
+
+* Started from aen, the rings settled only by about 1.3 us, and 21 steps
+  would have taken about 90 minutes. aen is high from the operating point
+  and each ring starts from one edge, so periods lie within 5e-5 of their
+  final value from 0.26 us.
+* The last phase-difference sample fell just past a crossing set's last
+  crossing by rounding. The sample time is clamped to the window's end,
+  with a test that fails on the old code.
+* One wild step tilted the fitted line, so that every other step looked
+  locked. The search drops the worst step and refits, keeping at least
+  half of the steps.

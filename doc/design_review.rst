@@ -112,7 +112,9 @@ The first review found the twelve cases in the following table.
      - Grounded shields and separate routing in the drawn core, and
        ``make crossover`` on the extracted pair.
      - ``make crossover``
-     - no; the layout is not drawn
+     - partly; the pair is drawn with shields, and the bench found no
+       lock on the schematic pair at tt (design notes 2.9); the extracted
+       pair is not yet simulated
    * - 12
      - CI time of about 50 minutes.
      - minor

@@ -181,28 +181,29 @@ check curved_line_has_no_lock {
     near [dict get $result width] 0.0 1e-12
 }
 
+# Sweep whose ratio is held at zero within half of centre (mV)
+proc held_at_zero {centre half} {
+    lassign [sweep 5e-4 $centre] inputs ratios
+    set ratios [lmap x $inputs ratio $ratios {expr {abs($x - $centre) <= $half ? 0.0 : $ratio}}]
+    return [measure::lock_search $inputs $ratios [free_drifts $ratios] 8.0]
+}
+
 check flat_interval_width {
     # ratio held at zero over -1 to +1 mV: five steps of 0.5 mV
-    lassign [sweep 5e-4] inputs ratios
-    set ratios [lmap x $inputs ratio $ratios {expr {abs($x) <= 1.0 ? 0.0 : $ratio}}]
-    set result [measure::lock_search $inputs $ratios [free_drifts $ratios] 8.0]
+    set result [held_at_zero 0.0 1.0]
     near [dict get $result width] 2.5 1e-9
     equal [lrange [dict get $result states] 7 13] {F L L I L L F}
 }
 
 check flat_interval_off_centre {
     # crossover at +2 mV, ratio held at zero over 1 to 3 mV
-    lassign [sweep 5e-4 2.0] inputs ratios
-    set ratios [lmap x $inputs ratio $ratios {expr {abs($x - 2.0) <= 1.0 ? 0.0 : $ratio}}]
-    set result [measure::lock_search $inputs $ratios [free_drifts $ratios] 8.0]
+    set result [held_at_zero 2.0 1.0]
     near [dict get $result width] 2.5 1e-9
 }
 
 check wide_flat_interval_width {
     # ratio held at zero over -2.5 to +2.5 mV: eleven steps
-    lassign [sweep 5e-4] inputs ratios
-    set ratios [lmap x $inputs ratio $ratios {expr {abs($x) <= 2.5 ? 0.0 : $ratio}}]
-    set result [measure::lock_search $inputs $ratios [free_drifts $ratios] 8.0]
+    set result [held_at_zero 0.0 2.5]
     near [dict get $result width] 5.5 1e-9
     near [dict get $result residual_max] [expr {[dict get $result slope] * 2.5 - [dict get $result intercept]}] 1e-5
 }

@@ -50,9 +50,10 @@ specification's.
 | logic bench, reset, slack, routing | logic.*, flow.* | | | | | not built |
 
 The drawn ring pair (`signoff/vcro_pair.toml`) passes DRC, LVS, extraction,
-its f0 row on the extracted netlist and its planted layout fault; it runs
-at 2.33 MHz at tt against the schematic's 4.01 MHz, so the core still
-simulates the schematic.
+its f0 row on the extracted netlist and its planted layout fault; the
+compact drawing runs at 2.52 MHz at tt against the schematic's 4.01 MHz,
+so the core still simulates the schematic. `make crossover` found no lock
+between the rings on the schematic pair at tt.
 
 The open rows and every part not built yet are listed in
 `signoff/pending`, which CI prints on every run.
