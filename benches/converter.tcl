@@ -91,13 +91,14 @@ foreach block $core::referenced {
 set edge [expr {$supply / 2}]
 set final [expr {$stop - 20e-9}]
 # ngspice cuts trtol to 1 when XSPICE devices are present, which tripled
-# the time points of the core; the analog core keeps its usual 7. Device
-# bypass stays off: it left the counters' slave latches transparent while
-# their clock was low, and the DCO's counters lost about 1 % of their
-# counts (design notes, code error at tt).
+# the time points of the core; the analog core keeps its usual 7. With
+# 1 ns steps across 0.2 ns phase edges the plain trapezoidal rule let the
+# counters' closed slave latches flip, and counts were lost, so it is
+# damped with xmu 0.4 (design notes, counts lost to the time step).
+# Device bypass stays off.
 lappend lines \
     ".save $saves" \
-    ".options xtrtol=7" \
+    ".options xtrtol=7 xmu=0.4" \
     ".tran 1n $stop" \
     ".control" \
     "run" \

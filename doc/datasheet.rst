@@ -91,8 +91,8 @@ The figures below are from schematic simulations of the transistor core in
 ngspice. The sensor and power-down figures come from the bench logs of the
 whole sign-off run of 2026-12-20 (``.ci/run`` in a fresh clone at commit
 b79dfe8), whose circuits are unchanged since, and the converter's from
-conversions run outside CI at commit 5a964ca (2026-12-21, without device
-bypass). The ring pair is drawn and checked on its own, but the core still
+conversions run outside CI at commit f31ad52 (2026-12-21, nine cal units,
+trapezoidal rule damped with xmu 0.4). The ring pair is drawn and checked on its own, but the core still
 simulates its schematic. Each figure names its bench, and the limits are
 the specification's.
 
@@ -117,13 +117,13 @@ the specification's.
    * - Enable to first valid sample (converter bench)
      - 2.0 us
      - 1.25 us
-     - 1.50 us
-     - not run
+     - 1.25 us
+     - 1.25 us
    * - Enable to DCO at its idle frequency (converter bench)
      - 2.0 us
      - 0.62 us
-     - 0.66 us
-     - not run
+     - 0.67 us
+     - 0.45 us
    * - Power-down current (power-down bench)
      - 2.0 uA
      -
@@ -131,18 +131,18 @@ the specification's.
      - 0.043 uA
    * - Code error of a full conversion (converter bench)
      - 2 LSB at tt, 4 LSB
-     - 6.20 LSB (unmet)
-     - 0.85 LSB
-     - not run
+     - 0.88 LSB
+     - 0.79 LSB
+     - 0.99 LSB
    * - Active power, 1.8 V, 27 C (converter bench)
      - 450 uW
      - 297 uW
      -
      -
 
-The conversion at ff_hot of the same commit had not finished when this
-page was written. The code error at tt is not yet explained (design notes,
-section 1.17).
+Before the trapezoidal rule was damped, the counters' latches could flip
+within one 1 ns time step and lose counts, which gave 6.20 LSB at tt
+(design notes, section 1.18).
 
 The error after trim at ss_cold is set by the ring pair's K/f, which falls
 with temperature (design notes, sections 1.10 and 2.1). Between -40 and

@@ -368,9 +368,9 @@ from cycle 20 after aen and loaded over 20 more after one settling
 interval, and releases the rings at cycle 61. The char-dco gain at
 ss_cold promised 44 counts of difference, but the whole conversion at
 ss_cold measured 0.245 count a unit and cycle in its own windows, 39.2
-counts, just under 40 (sign-off run at commit 723aa09, schematic). A ninth
-cal unit or windows two cycles longer are needed, and the item stands in
-``signoff/pending``. A DCO gain under an eighth of a count a unit and
+counts, just under 40 (sign-off run at commit 723aa09, schematic). The DCO
+now has a ninth cal unit, and the conversion at ss_cold measured 0.241
+count a unit and cycle and 43.4 counts of difference (section 1.18). A DCO gain under an eighth of a count a unit and
 cycle, which would put c above 8, gives code 4095.
 
 1.13 Drawn ring pair
@@ -656,9 +656,9 @@ Two causes were found.
 With both changes (converter bench outside CI at commit 5a964ca,
 schematic, 2026-12-21) the conversion at ss_cold gave code 1584 against
 1584.85 (0.85 LSB) in 67.5 minutes, and the one at tt gave 1886 against
-1892.20 (6.20 LSB) in 73.3 minutes, with c = 2.44. The error at tt remains,
-now in the other direction, and its cause is not yet found; the rows stay
-in ``signoff/pending``. A single conversion's DCO quantization enters the
+1892.20 (6.20 LSB) in 73.3 minutes, with c = 2.44. The error at tt
+remained, now in the other direction. Its cause was the simulation's
+time step at the counters (section 1.18). A single conversion's DCO quantization enters the
 code at c times its second difference over the window, about 0.7 LSB rms
 at tt, which does not account for it.
 
@@ -729,6 +729,45 @@ oscillator slightly: the DCO ran at 8.021 MHz against 8.036 MHz with the
 this shift is common to the code and its reference. A buffer between the
 latch and the XNORs took away only part of the losses, and the counter is
 unchanged.
+
+The converter now damps the trapezoidal rule with ``xmu=0.4``. The same
+conversions with nine cal units (``signoff sim signoff/piatem.toml
+converter --corner C`` outside CI at commit f31ad52, schematic,
+2026-12-21, three corners at once with three more simulations on the
+machine) gave the codes below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code / ideal
+     - Error (LSB)
+     - Without damping
+     - Run time (min)
+   * - tt
+     - 1893 / 1892.12
+     - 0.88
+     - 6.20
+     - 65.2
+   * - ss_cold
+     - 1584 / 1584.79
+     - 0.79
+     - 0.85
+     - 56.5
+   * - ss_cold at 27 C
+     - 1889 / 1890.71
+     - 1.71
+     - 3.76
+     - 59.8
+   * - ff_hot
+     - 2296 / 2295.01
+     - 0.99
+     - 0.00
+     - 74.0
+
+The code error at tt is now within the 2 LSB of the typical row, and the
+conversions took no longer than before. The code at ff_hot moved from
+0.00 to 0.99 LSB, within the scatter of a single conversion (section 1.9).
 
 2. Characterisation records
 ===========================

@@ -229,7 +229,7 @@ internal nodes saved. The findings below carry the numbers R1 to R7.
        cancelled with a different, wrong gain.
      - blocker
      - Thirty identical steered units, ring A's on while ea is high and ring
-       B's while eb is low, and eight cal units of the same kind.
+       B's while eb is low, and nine cal units of the same kind.
      - ``make char-dco`` (ea and eb gains within 3 % at every corner)
      - yes
    * - R4
@@ -295,13 +295,14 @@ the specification. Its findings carry the numbers R8 to R12.
      - 16-cycle windows with two cal units give 32 +/- 2 counts, 6 to 12 %
        of error in c, and the idle window opened before the DCO settled.
      - major
-     - Windows of 20 cycles from cycle 20 after aen with eight cal units
+     - Windows of 20 cycles from cycle 20 after aen with nine cal units
        and a rise of cal at cycle 40; the rings are released at cycle 61.
-       The conversion at ss_cold measured 39.2 counts of difference, just
-       under 40 (design notes 1.12).
+       With eight units the conversion at ss_cold measured 39.2 counts of
+       difference; with nine it measured 43.4 (design notes 1.12, 2.4).
      - logic testbench calibration cases; the converter prints the DCO's
-       start, the idle window's opening and its measured gain
-     - partly; the margin at ss_cold is listed in ``signoff/pending``
+       start, the idle window's opening, its measured gain and the
+       calibration difference
+     - yes
    * - R10
      - One unit where two were meant (ring A's error reached the DCO only
        while ring B's matching bit was high), and the filter's pairing of
@@ -328,5 +329,5 @@ the specification. Its findings carry the numbers R8 to R12.
        Device bypass, once used to save time, gave wrong counts and is
        off (design notes 1.17).
      - ``.ci/run`` prints its elapsed minutes
-     - yes; the budget is not reached (76 minutes in the CI run of commit
-       182cd23)
+     - yes; the budget is not reached (97 minutes in the CI run of commit
+       938d26a, with conversions of 71 to 96 minutes under its load)

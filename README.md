@@ -29,21 +29,21 @@ count, so it rises with temperature, and any reading out of range gives
 The table below gives schematic figures. The sensor and power-down rows
 come from the whole sign-off run of 2026-12-20 (`.ci/run` in a fresh clone
 at commit b79dfe8), whose circuits are unchanged since. The converter rows
-come from conversions run outside CI at commit 5a964ca (2026-12-21, the
-converter bench at each corner, without device bypass), which took 67.5
-and 73.3 minutes at ss_cold and tt. The drawn ring pair is checked in its
-own configuration and not yet simulated in the core. The limits are the
-specification's.
+come from conversions run outside CI at commit f31ad52 (2026-12-21, the
+converter bench at each corner, nine cal units, trapezoidal rule damped
+with xmu 0.4), which took 65.2, 56.5 and 74.0 minutes at tt, ss_cold and
+ff_hot. The drawn ring pair is checked in its own configuration and not
+yet simulated in the core. The limits are the specification's.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
 | error after trim | sensor.error_max_c | 4.0 C | 2.93 | 6.00 | 1.93 | unmet at ss_cold, pending |
 | supply shift | sensor.supply_shift_c | 1.5 C | 0.081 | 0.019 | 0.020 | met |
-| wake time | converter.valid_us | 2.0 us | 1.25 | 1.50 | | met where run |
-| DCO start | converter.dco_start_us | 2.0 us | 0.62 | 0.66 | | met where run |
+| wake time | converter.valid_us | 2.0 us | 1.25 | 1.25 | 1.25 | met |
+| DCO start | converter.dco_start_us | 2.0 us | 0.62 | 0.67 | 0.45 | met |
 | power-down current | powerdown.idd_ua | 2.0 uA | | | 0.043 | met, stretch 0.5 uA met |
-| conversion at typical | converter.code_error_lsb | 2 LSB | 6.20 | | | unmet, pending |
-| conversion | converter.code_error_lsb | 4 LSB | 6.20 | 0.85 | | unmet at tt, pending |
+| conversion at typical | converter.code_error_lsb | 2 LSB | 0.88 | | | met |
+| conversion | converter.code_error_lsb | 4 LSB | 0.88 | 0.79 | 0.99 | met |
 | active power | converter.power_uw | 450 uW | 297 | | | met |
 | noise | noise.rms_c | 0.15 C | | | | not built |
 | model agreement | converter.model_error_c | 0.5 C | | | | not built |
