@@ -97,7 +97,7 @@ set final [expr {$stop - 20e-9}]
 # counts (design notes, code error at tt).
 lappend lines \
     ".save $saves" \
-    ".options xtrtol=7" \
+    ".options xtrtol=7 xmu=0.4" \
     ".tran 1n $stop" \
     ".control" \
     "run" \
