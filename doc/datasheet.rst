@@ -109,8 +109,10 @@ transistor figures are schematic simulations of the core in ngspice, the
 noise and the model agreement come from the real-number model with
 parameters from schematic block runs, and the logic's power from the
 routed netlist. The ring pair is drawn and checked on its own, but the
-core still simulates its schematic. Each figure names its bench, and the
-limits are the specification's.
+core still simulates its schematic. The drawn pair, which the chip
+carries, fails the error after trim at every corner, so the table's tt
+and ff_hot figures for that row hold for the schematic pair alone. Each
+figure names its bench, and the limits are the specification's.
 
 .. list-table::
    :header-rows: 1
@@ -122,9 +124,9 @@ limits are the specification's.
      - ff_hot
    * - Error after trim at -40 to 125 C (sensor bench)
      - 4.0 C
-     - 2.93 C
+     - 2.93 C (schematic pair)
      - 6.00 C (unmet)
-     - 1.93 C
+     - 1.93 C (schematic pair)
    * - Reading shift over 1.62 to 1.98 V at 27 C (sensor bench)
      - 1.5 C
      - 0.081 C
@@ -236,7 +238,8 @@ The core, the counters, the steered DCO with its per-conversion
 calibration, the fail-safe logic with its phase-gated datapath, the
 real-number model with its parameters from block runs, and the drawn
 ring pair exist. The ring pair misses its design point (K/f of 0.52 per
-volt against 0.8, and the error after trim at ss_cold), and its layout is
+volt against 0.8, the error after trim at ss_cold, and, as drawn, the
+error after trim at every corner), and its layout is
 not yet simulated in the core. The noise misses its limit at every
 corner. The calibration's idle window still opens before the slowest DCO
 start seen (0.728 us at ss and 27 C), because the symmetric schedule that

@@ -348,8 +348,9 @@ The landings up to the model, the noise bench, the logic's bench, reset
 test and flow were reviewed from their netlists, benches and design notes
 and from one whole sign-off run in a fresh clone, together with one fresh
 reading of the plan as revised after it. Its findings carry the numbers
-R13 to R20. R13 to R15 belong to the ring pair's redesign, which has not
-been made yet.
+R13 to R20; R21 comes from a later simulation of the drawn pair with the
+front end. R13 to R15 and R21 belong to the ring pair's redesign, which
+has not been made yet.
 
 .. list-table::
    :header-rows: 1
@@ -453,3 +454,10 @@ been made yet.
        unit's gain (design notes 1.30).
      - row noise; ``tests/test_params.tcl``, ``tests/test_noise.tcl``
      - yes
+   * - R21
+     - Simulated with the front end, the drawn pair fails error_after_trim
+       at every corner; tt and ff_hot meet it on the schematic pair only.
+     - blocker
+     - Documents name the schematic pair.
+     - error_after_trim on the extracted pair
+     - no; pending

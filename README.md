@@ -48,7 +48,7 @@ specification's.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| error after trim | sensor.error_max_c | 4.0 C | 2.93 | 6.00 | 1.93 | unmet at ss_cold, pending |
+| error after trim | sensor.error_max_c | 4.0 C | 2.93 | 6.00 | 1.93 | unmet at ss_cold, and on the drawn ring pair at every corner, pending |
 | supply shift | sensor.supply_shift_c | 1.5 C | 0.081 | 0.019 | 0.020 | met |
 | wake time | converter.valid_us | 2.0 us | 1.25 | 1.25 | 1.25 | met |
 | DCO start | converter.dco_start_us | 2.0 us | 0.62 | 0.67 | 0.45 | met |
@@ -72,8 +72,9 @@ conversion's own code errors were 1.71 and 0.20 LSB.
 The drawn ring pair (`signoff/vcro_pair.toml`) passes DRC, LVS, extraction,
 its f0 row on the extracted netlist and its planted layout fault; the
 compact drawing runs at 2.52 MHz at tt against the schematic's 4.01 MHz,
-so the core still simulates the schematic. `make crossover` found no lock
-between the rings on the schematic pair at tt.
+so the core still simulates the schematic. Simulated with the front end,
+the drawn pair fails the error after trim at every corner. `make crossover`
+found no lock between the rings on the schematic pair at tt.
 
 The open rows and every part not built yet are listed in
 `signoff/pending`, which CI prints on every run.
