@@ -110,7 +110,8 @@ noise and the model agreement come from the real-number model with
 parameters from schematic block runs, and the logic's power from the
 routed netlist. The ring pair is drawn and checked on its own, but the
 core still simulates its schematic. The drawn pair, which the chip
-carries, fails the error after trim at every corner, so the table's tt
+carries, fails the error after trim at every corner (extracted, one deck
+outside CI; design notes, section 1.13), so the table's tt
 and ff_hot figures for that row hold for the schematic pair alone. Each
 figure names its bench, and the limits are the specification's.
 

@@ -430,6 +430,22 @@ configuration therefore still simulates the schematic, and the ring
 pair's next design must take the drawn loads in before its layout key is
 set.
 
+The drawn pair also fails the error after trim at every corner. Its
+extracted netlist, simulated with the front end and vrail, each ring phase
+loaded by an error counter's input and each corner trimmed from its own
+27 and 85 C readings, gave a largest error of 11.4 C at tt, 12.8 C at
+ss_cold and 10.0 C at ff_hot against 4.0 C; the same deck with the
+schematic pair gave 2.88 C at tt, beside the sensor bench's 2.93 C in the
+whole run at commit 0f344ff (one run of that deck at each corner outside
+CI, 2026-12-22, on the circuits of commit be61d01; the deck is not in the
+repository). The rings ran at 2.57
+and 2.50 MHz at tt against 4.08 and 3.98 MHz on the schematic. The cause
+is the drawn load above: about 35 fF on each ring node against 2 fF and a
+few hundred fF on each steering node against 30 fF slow the rings and bend
+their reading with temperature. The fix is the same redesign with the
+drawn loads, which has not been made, so the tt and ff_hot figures of the
+row hold for the schematic pair only.
+
 1.14 Run time of the sign-off run
 ---------------------------------
 

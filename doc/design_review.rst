@@ -348,9 +348,9 @@ The landings up to the model, the noise bench, the logic's bench, reset
 test and flow were reviewed from their netlists, benches and design notes
 and from one whole sign-off run in a fresh clone, together with one fresh
 reading of the plan as revised after it. Its findings carry the numbers
-R13 to R20; R21 comes from a later simulation of the drawn pair with the
-front end. R13 to R15 and R21 belong to the ring pair's redesign, which
-has not been made yet.
+R13 to R20; R21 comes from a later simulation of the drawn pair (design
+notes, section 1.13). R13 to R15 and R21 belong to the ring pair's
+redesign, which has not been made yet.
 
 .. list-table::
    :header-rows: 1

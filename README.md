@@ -73,7 +73,8 @@ The drawn ring pair (`signoff/vcro_pair.toml`) passes DRC, LVS, extraction,
 its f0 row on the extracted netlist and its planted layout fault; the
 compact drawing runs at 2.52 MHz at tt against the schematic's 4.01 MHz,
 so the core still simulates the schematic. Simulated with the front end,
-the drawn pair fails the error after trim at every corner. `make crossover`
+the drawn pair fails the error after trim at every corner (extracted, one
+deck outside CI; design notes, section 1.13). `make crossover`
 found no lock between the rings on the schematic pair at tt.
 
 The open rows and every part not built yet are listed in
